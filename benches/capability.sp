@@ -1,0 +1,48 @@
+Warvolt output capability at 0.32 V and the full fire rate
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt.spice
+.include benches/converter_sources.inc
+.model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
+
+* VREF above the held output keeps the comparator asking for packets, so a
+* cycle fires every second clock.
+.param vdd=1.2 vddd=1.2 vref_level=0.40
+
+* POWER INPUT AND CONTROLS
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.5
+ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+ren en_src en 50
+vtmc tmc_src 0 0
+rtmc tmc_src tm_classic 1k
+vtmd tmd_src 0 0
+rtmd tmd_src tm_drv 1k
+
+xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
+
+* OUTPUT HELD AT THE SETPOINT
+vhold hold_src 0 0.32
+rhold hold_src vout 0.2
+cload vout 0 2n
+
+.ic v(xdut.xpower.c1t)=0.32 v(xdut.xpower.c1b)=0 v(xdut.xpower.c2t)=0.32 v(xdut.xpower.c2b)=0
+
+.control
+set num_threads=1
+save i(vhold) v(xdut.ph) v(xdut.n2c) @n.xdut.xpower.xs3.nsg13_lv_nmos[ids]
+tran 0.5n 3.6u
+
+* TEN FIRED CYCLES
+meas tran t_first when v(xdut.ph)=0.6 rise=1 td=3.0u
+let t_last = t_first + 400n
+meas tran q_out integ i(vhold) from=$&t_first to=$&t_last
+let capability_ma = q_out/400n*1e3
+
+* S3 CONDUCTING FROM VOUT WHILE S7 IS ON
+* S3's drain is C2B, so current leaving VOUT through it is negative.
+let reverse = -@n.xdut.xpower.xs3.nsg13_lv_nmos[ids] * (@n.xdut.xpower.xs3.nsg13_lv_nmos[ids] lt 0) * (v(xdut.n2c) gt 0.3)
+meas tran q_shoot integ reverse from=$&t_first to=$&t_last
+let shoot_through_fc = q_shoot/10*1e15
+print capability_ma shoot_through_fc
+.endc
+.end

@@ -1,0 +1,37 @@
+Warvolt input current with no load
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt.spice
+.include benches/converter_sources.inc
+.model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
+
+.param vdd=1.2 vddd=1.2 vref_level=0.32
+
+* LOGIC POWER ESTIMATE, as in the regulation bench
+.param p_logic={36f*50meg*(vddd/1.2)**2}
+.csparam i_logic={p_logic/vddd}
+
+* POWER INPUT AND CONTROLS
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.5
+ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+ren en_src en 50
+vtmc tmc_src 0 0
+rtmc tmc_src tm_classic 1k
+vtmd tmd_src 0 0
+rtmd tmd_src tm_drv 1k
+
+xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
+cload vout 0 2n
+
+.ic v(vout)=0.32 v(xdut.xpower.c1t)=0.32 v(xdut.xpower.c1b)=0 v(xdut.xpower.c2t)=0.32 v(xdut.xpower.c2b)=0
+
+.control
+set num_threads=1
+save v(vout) i(vvin) i(vvddd)
+tran 0.5n 6u
+meas tran q_in integ i(vvin) from=3.5u to=5.5u
+meas tran q_ddd integ i(vvddd) from=3.5u to=5.5u
+let iin_ua = (-(q_in + q_ddd)/2u + i_logic)*1e6
+print iin_ua
+.endc
+.end

@@ -1,0 +1,114 @@
+Edge-pulse generator slots, edge time, idle current and energy per edge
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt_pulse.spice
+
+* SUPPLIES
+* Both supplies ramp from zero so that the run starts from a clean operating point.
+vblk vsrc 0 pwl(0 0 100n {vddd})
+rblk vsrc vddd 10
+vlog lsrc 0 pwl(0 0 100n {vddd})
+rlog lsrc vlogic 10
+vhalf half 0 {vddd/2}
+
+* DUT AND LOADS
+* Each output carries about four standard-cell inputs of the driver.
+xdut vddd 0 en ph phd slot1 slot2 warvolt_pulse
+ren vddd en 100k
+cphd phd 0 20f
+cs1 slot1 0 20f
+cs2 slot2 0 20f
+
+* PHASE SOURCE
+* PH is held low until 3 us, then toggles with a 20 ns phase.
+vph phin 0 pulse(0 {vddd} 3000n 150p 150p 19.85n 40n)
+rph phin phbuf 1k
+xph ph phbuf vlogic 0 sg13g2_buf_2
+
+.save v(ph) v(phd) v(slot1) v(slot2) v(half) i(vblk)
+
+.control
+set num_threads=1
+tran 10p 3080n 0 100p
+
+* IDLE CURRENT, PH HELD STILL
+let idle = -1
+meas tran idle avg i(vblk) from=2700n to=2900n > /dev/null
+if idle > 0
+  echo ERROR idle current has the wrong sign
+  quit 1
+end
+
+* RISING PH EDGE AT 3040 NS
+let pr = -1
+let s1r_on = -1
+let s1r_off = -1
+let s2r_on = -1
+let s2r_off = -1
+meas tran pr when v(ph)=v(half) rise=1 td=3035n > /dev/null
+meas tran s1r_on when v(slot1)=v(half) rise=1 td=3035n > /dev/null
+meas tran s1r_off when v(slot1)=v(half) fall=1 td=3035n > /dev/null
+meas tran s2r_on when v(slot2)=v(half) rise=1 td=3035n > /dev/null
+meas tran s2r_off when v(slot2)=v(half) fall=1 td=3035n > /dev/null
+meas tran dr when v(phd)=v(half) rise=1 td=3035n > /dev/null
+
+* FALLING PH EDGE AT 3060 NS
+let pf = -1
+let s1f_on = -1
+let s1f_off = -1
+let s2f_on = -1
+let s2f_off = -1
+meas tran pf when v(ph)=v(half) fall=1 td=3055n > /dev/null
+meas tran s1f_on when v(slot1)=v(half) rise=1 td=3055n > /dev/null
+meas tran s1f_off when v(slot1)=v(half) fall=1 td=3055n > /dev/null
+meas tran s2f_on when v(slot2)=v(half) rise=1 td=3055n > /dev/null
+meas tran s2f_off when v(slot2)=v(half) fall=1 td=3055n > /dev/null
+meas tran df when v(phd)=v(half) fall=1 td=3055n > /dev/null
+
+* A missed crossing leaves -1 or an earlier time behind, so every one is checked in order.
+if pr < 3040n | s1r_on < pr | s1r_off < s1r_on | s2r_on < pr | s2r_off < s2r_on | s2r_off > 3055n
+  echo ERROR slot sequence after the rising PH edge is incomplete
+  quit 1
+end
+if pf < 3060n | s1f_on < pf | s1f_off < s1f_on | s2f_on < pf | s2f_off < s2f_on | s2f_off > 3080n
+  echo ERROR slot sequence after the falling PH edge is incomplete
+  quit 1
+end
+
+* ENERGY PER EDGE OVER ONE PERIOD
+let q = -1
+meas tran q integ i(vblk) from=3030n to=3070n > /dev/null
+let vd = v(half)[0]*2
+let eedge = (-q + idle*40n)*vd/2*1e15
+
+let s1r = (s1r_off - s1r_on)*1e9
+let s2r = (s2r_off - s2r_on)*1e9
+let s1f = (s1f_off - s1f_on)*1e9
+let s2f = (s2f_off - s2f_on)*1e9
+let er = s2r_off - pr
+let ef = s2f_off - pf
+let edge = er*1e9
+if ef > er
+  let edge = ef*1e9
+end
+let ovr = s1r_off - s2r_on
+let ovf = s1f_off - s2f_on
+let ovl = ovr*1e12
+if ovf > ovr
+  let ovl = ovf*1e12
+end
+let idd = -idle*1e6
+let skr = (s1r_on - dr)*1e12
+let skf = (s1f_on - df)*1e12
+echo "slot1_rise_ns = $&s1r"
+echo "slot2_rise_ns = $&s2r"
+echo "slot1_fall_ns = $&s1f"
+echo "slot2_fall_ns = $&s2f"
+echo "edge_ns = $&edge"
+echo "overlap_ps = $&ovl"
+echo "idd_static_ua = $&idd"
+echo "e_edge_fj = $&eedge"
+echo "phd_to_slot1_rise_ps = $&skr"
+echo "phd_to_slot1_fall_ps = $&skf"
+quit 0
+.endc
+.end

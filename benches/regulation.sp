@@ -1,0 +1,55 @@
+Warvolt regulation at a resistive load from a settled state
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt.spice
+.include benches/converter_sources.inc
+.model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
+
+.param vdd=1.2 vddd=1.2 pload=100u vref_level=0.32
+
+* LOGIC POWER ESTIMATE
+* The logic draws nothing in d_cosim. After start-up only the phase flop and
+* the clock-gate latch see the 50 MHz clock; the typical Liberty gives about
+* 36 fJ a cycle for the two, scaled here with VDDD squared.
+.param p_logic={36f*50meg*(vddd/1.2)**2}
+
+* TIMING
+* The load is connected once the start-up hold is over; the window opens
+* 1 us later and holds at least six packet periods by the plan's packet
+* estimate, with 50% margin.
+.param t_load=2.8u
+.param packet_est={2.25*400p*max(vdd/3-0.32, 0.02)*0.9/(pload/0.32)}
+.csparam t_open={t_load+1u}
+.csparam t_stop={t_load+1u+1.5*6*packet_est}
+.csparam p_logic={p_logic}
+.csparam r_load={0.32*0.32/pload}
+
+* POWER INPUT AND CONTROLS
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.5
+ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+ren en_src en 50
+vtmc tmc_src 0 0
+rtmc tmc_src tm_classic 1k
+vtmd tmd_src 0 0
+rtmd tmd_src tm_drv 1k
+
+xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
+
+* LOAD
+* The far end of the load resistor sits at the setpoint during start-up,
+* so that the output starts the window settled.
+rload vout load_return {0.32*0.32/pload}
+vload load_return 0 pwl(0 0.32 {t_load} 0.32 {t_load+10n} 0)
+cload vout 0 2n
+
+.ic v(vout)=0.32 v(xdut.xpower.c1t)=0.32 v(xdut.xpower.c1b)=0 v(xdut.xpower.c2t)=0.32 v(xdut.xpower.c2b)=0
+
+.control
+set num_threads=1
+save v(vout) v(xdut.ph) v(vin) v(vddd) v(load_return) i(vvin) i(vvddd)
+tran 0.5n $&t_stop $&t_open
+let p_in = -v(vin)*i(vvin) - v(vddd)*i(vvddd) + p_logic
+let p_out = v(vout)*(v(vout)-v(load_return))/r_load
+wrdata regulation.txt v(vout) v(xdut.ph) p_in p_out
+.endc
+.end

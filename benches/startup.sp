@@ -1,0 +1,42 @@
+Warvolt start-up from enable at 200 uW
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt.spice
+.include benches/converter_sources.inc
+.model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
+
+.param vdd=1.2 vddd=1.2 vref_level=0.32
+
+* POWER INPUT AND CONTROLS
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.5
+ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+ren en_src en 50
+vtmc tmc_src 0 0
+rtmc tmc_src tm_classic 1k
+vtmd tmd_src 0 0
+rtmd tmd_src tm_drv 1k
+
+xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
+
+* LOAD, 200 uW at the setpoint
+rload vout 0 512
+cload vout 0 2n
+
+.ic v(vout)=0 v(xdut.xpower.c1t)=0 v(xdut.xpower.c1b)=0 v(xdut.xpower.c2t)=0 v(xdut.xpower.c2b)=0
+
+.control
+set num_threads=1
+save v(vout) v(en) v(xdut.slot1) v(xdut.slot2) v(xdut.ph)
+tran 0.5n 8.5u
+meas tran t_en when v(en)=0.6 rise=1
+meas tran t_settled when v(vout)=0.295 rise=1
+let t_start_us = (t_settled - t_en)*1e6
+
+* The two slots must never be high together, least of all while the bias
+* is still starting.
+let both = (v(xdut.slot1) gt 0.6) * (v(xdut.slot2) gt 0.6)
+meas tran overlap integ both from=0 to=8.5u
+let slot_overlap_ns = overlap*1e9
+print t_start_us slot_overlap_ns
+.endc
+.end
