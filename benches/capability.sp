@@ -29,7 +29,7 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save i(vhold) v(xdut.ph) v(xdut.n2c) @n.xdut.xpower.xs3.nsg13_lv_nmos[ids]
+save i(vhold) v(vout) v(xdut.ph) v(xdut.n2c) v(xdut.xpower.c2b) @n.xdut.xpower.xs3.nsg13_lv_nmos[ids]
 tran 0.5n 3.6u
 
 * TEN FIRED CYCLES
@@ -39,8 +39,9 @@ meas tran q_out integ i(vhold) from=$&t_first to=$&t_last
 let capability_ma = q_out/400n*1e3
 
 * S3 CONDUCTING FROM VOUT WHILE S7 IS ON
-* S3's drain is C2B, so current leaving VOUT through it is negative.
-let reverse = -@n.xdut.xpower.xs3.nsg13_lv_nmos[ids] * (@n.xdut.xpower.xs3.nsg13_lv_nmos[ids] lt 0) * (v(xdut.n2c) gt 0.3)
+* The model reports the channel current without its direction, so the
+* direction is taken from the terminal voltages.
+let reverse = @n.xdut.xpower.xs3.nsg13_lv_nmos[ids] * (v(vout) gt v(xdut.xpower.c2b)) * (v(xdut.n2c) gt 0.3)
 meas tran q_shoot integ reverse from=$&t_first to=$&t_last
 let shoot_through_fc = q_shoot/10*1e15
 print capability_ma shoot_through_fc

@@ -14,7 +14,7 @@ vvin vin_src 0 0
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
-vtmc tmc_src 0 pwl(0 {vddd} 3.5u {vddd} 3.5001u 0)
+vtmc tmc_src 0 pwl(0 {vddd} 3.25u {vddd} 3.2501u 0)
 rtmc tmc_src tm_classic 1k
 vtmd tmd_src 0 {vddd}
 rtmd tmd_src tm_drv 1k
@@ -25,10 +25,10 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vddd) i(vvddd) v(xdut.ph) v(xdut.slot1) v(xdut.n1) v(xdut.p1)
-tran 0.5n 4.5u
+tran 0.5n 3.85u
 let p_ddd = -v(vddd)*i(vvddd)
-meas tran e_classic integ p_ddd from=3.0u to=3.4u
-meas tran e_exchange integ p_ddd from=4.0u to=4.4u
+meas tran e_classic integ p_ddd from=2.8u to=3.2u
+meas tran e_exchange integ p_ddd from=3.4u to=3.8u
 let e_classic_pj = e_classic/10*1e12
 let e_exchange_pj = e_exchange/10*1e12
 let saving_pct = 100*(1 - e_exchange/e_classic)
@@ -36,11 +36,12 @@ let saving_pct = 100*(1 - e_exchange/e_classic)
 * X1 EXCHANGE AGAINST ITS SLOT
 * On the falling edge X1 joins N1 (at VDDD) and P1 (at 0 V); the exchange
 * time runs from slot 1 rising until the two are within 10% of VDDD.
-meas tran t_fall when v(xdut.ph)=0.6 fall=1 td=4.2u
+meas tran t_fall when v(xdut.ph)=0.6 fall=1 td=3.6u
 meas tran t_slot_on when v(xdut.slot1)=0.6 rise=1 td=$&t_fall
 meas tran t_slot_off when v(xdut.slot1)=0.6 fall=1 td=$&t_slot_on
 let gap = 0.1*vddd_v
-meas tran t_joined when v(xdut.n1,xdut.p1)=$&gap fall=1 td=$&t_slot_on
+let n1_over_p1 = v(xdut.n1) - v(xdut.p1)
+meas tran t_joined when n1_over_p1=$&gap fall=1 td=$&t_slot_on
 let slot_exchange_ratio = (t_slot_off - t_slot_on)/(t_joined - t_slot_on)
 print e_classic_pj e_exchange_pj saving_pct slot_exchange_ratio
 .endc

@@ -62,7 +62,7 @@ module warvolt_logic #(
     end
 
     assign drv_en  = hold_done;
-    assign cs_en   = !tm_classic;
+    assign cs_en   = hold_done && !tm_classic;
     assign cmp_en  = hold_done && !tm_drv;
 
 endmodule

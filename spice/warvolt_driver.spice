@@ -40,29 +40,29 @@ xmux_p1 p1_hold PHD ph_xs1 CS_EN VDDD VSS sg13g2_mux2_1
 * rising edge; pull-down only in idle 1
 xand_p1u p1_pu_b_lo DRV_EN p1_hold VDDD VSS sg13g2_and2_1
 xand_p1d p1_pd_pre DRV_EN idle1 VDDD VSS sg13g2_and2_1
-xbuf_p1d p1_pd p1_pd_pre VDDD VSS sg13g2_buf_4
+xbuf_p1d p1_pd p1_pd_pre VDDD VSS sg13g2_buf_2
 
 * N1: pull-down in idle 2 only when exchanging, from the falling edge when classic
 xor_n1m n1_mode CS_EN PHD VDDD VSS sg13g2_or2_1
 xnand_n1d n1_pd_pre DRV_EN busy n1_mode VDDD VSS sg13g2_nand3_1
-xbuf_n1d n1_pd n1_pd_pre VDDD VSS sg13g2_buf_4
+xbuf_n1d n1_pd n1_pd_pre VDDD VSS sg13g2_buf_2
 xnand_n1u n1_pu_b_pre DRV_EN idle1 VDDD VSS sg13g2_nand2_1
-xbuf_n1u n1_pu_b n1_pu_b_pre VDDD VSS sg13g2_buf_4
+xbuf_n1u n1_pu_b n1_pu_b_pre VDDD VSS sg13g2_buf_2
 
 * N2S: mirror of P1 on the other phase
 xnand_n2su n2s_pu_b_pre DRV_EN idle2 VDDD VSS sg13g2_nand2_1
-xbuf_n2su n2s_pu_b n2s_pu_b_pre VDDD VSS sg13g2_buf_4
+xbuf_n2su n2s_pu_b n2s_pu_b_pre VDDD VSS sg13g2_buf_2
 xinv_de de_n DRV_EN VDDD VSS sg13g2_inv_1
 xor_n2sd n2s_pd_pre de_n p1_hold VDDD VSS sg13g2_or2_1
-xbuf_n2sd n2s_pd n2s_pd_pre VDDD VSS sg13g2_buf_4
+xbuf_n2sd n2s_pd n2s_pd_pre VDDD VSS sg13g2_buf_2
 
 * N2C: driven classically; it rises only after the finish delay and once
 * N1 has left S3's conduction, to avoid a short of VOUT through S3 and S7
 xdly_i2 idle2_dly idle2 VDDD VSS sg13g2_dlygate4sd1_1
-xbuf_n2cd n2c_pd n2s_pu_b_pre VDDD VSS sg13g2_buf_4
+xbuf_n2cd n2c_pd n2s_pu_b_pre VDDD VSS sg13g2_buf_2
 xnand_n2cu n2c_pu_b_pre DRV_EN idle2_dly n1_low VDDD VSS sg13g2_nand3_1
 xand_n2cu n2c_pu_b_g n2c_pu_b_pre idle2 VDDD VSS sg13g2_nand2b_1
-xbuf_n2cu n2c_pu_b n2c_pu_b_g VDDD VSS sg13g2_buf_4
+xbuf_n2cu n2c_pu_b n2c_pu_b_g VDDD VSS sg13g2_buf_2
 
 * X1: NMOS half on the falling edge (N1 high, P1 low), PMOS half on the rising one
 xand_x1n x1n_pre ex ph_n SLOT1 VDDD VSS sg13g2_and3_1
@@ -96,8 +96,8 @@ xls1_pb ls1_b ls1_a VMAX VMAX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 * ls1_b follows p1_pu_b_lo; two VMAX inverters buffer it onto the 24 um gate
 xls1_i1p ls1_c ls1_b VMAX VMAX sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xls1_i1n ls1_c ls1_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xls1_i2p p1_pu_b ls1_c VMAX VMAX sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xls1_i2n p1_pu_b ls1_c VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls1_i2p p1_pu_b ls1_c VMAX VMAX sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xls1_i2n p1_pu_b ls1_c VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xinv_x1s x1p_s_n x1p_b_lo VDDD VSS sg13g2_inv_1
 xls2_na ls2_a x1p_b_lo VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -106,25 +106,27 @@ xls2_pa ls2_a ls2_b VMAX VMAX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 xls2_pb ls2_b ls2_a VMAX VMAX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xls2_i1p ls2_c ls2_b VMAX VMAX sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xls2_i1n ls2_c ls2_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xls2_i2p x1p_b ls2_c VMAX VMAX sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xls2_i2n x1p_b ls2_c VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xls2_i2p x1p_b ls2_c VMAX VMAX sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xls2_i2n x1p_b ls2_c VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FINAL STAGES
-* Sized for about 1 ns finish edges on nets of about 1 pF
-xp1_pu P1 p1_pu_b VMAX VMAX sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-xp1_pd P1 p1_pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xn1_pu N1 n1_pu_b VDDD VDDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xn1_pd N1 n1_pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xn2s_pu N2S n2s_pu_b VDDD VDDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xn2s_pd N2S n2s_pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xn2c_pu N2C n2c_pu_b VDDD VDDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xn2c_pd N2C n2c_pd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* Sized for about 0.5 ns finish edges on the 0.35 to 0.6 pF switch gates
+xp1_pu P1 p1_pu_b VMAX VMAX sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xp1_pd P1 p1_pd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xn1_pu N1 n1_pu_b VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xn1_pd N1 n1_pd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xn2s_pu N2S n2s_pu_b VDDD VDDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xn2s_pd N2S n2s_pd VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn2c_pu N2C n2c_pu_b VDDD VDDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xn2c_pd N2C n2c_pd VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * EXCHANGE SWITCHES
-* X1 joins N1 and P1 near mid-rail; long channel to match the slot's bias replica
-xx1_n N1 x1n_on P1 VSS sg13_lv_nmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* X1 joins N1 and P1 near mid-rail, in L = 0.3 um like the slot bias
+* replica. The NMOS half carries the falling edge, where the nets meet at
+* 0.5 VDDD and must settle well inside the 1.1 ns slot.
+xx1_n N1 x1n_on P1 VSS sg13_lv_nmos w=24u l=0.3u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 xx1_p N1 x1p_b P1 VMAX sg13_lv_pmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * X2 joins N1 and N2S at 0.3 to 0.4 VDDD, where an NMOS conducts well
-xx2 N1 x2_on N2S VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xx2 N1 x2_on N2S VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 .ends warvolt_driver
