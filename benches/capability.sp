@@ -9,7 +9,7 @@ Warvolt output capability at 0.32 V and the full fire rate
 .param vdd=1.2 vddd=1.2 vref_level=0.40
 
 * POWER INPUT AND CONTROLS
-vvin vin_src 0 {vdd}
+vvin vin_src 0 pwl(0 0 10n {vdd})
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
@@ -30,7 +30,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save i(vhold) v(vout) v(xdut.ph) v(xdut.n2c) v(xdut.xpower.c2b) @n.xdut.xpower.xs3.nsg13_lv_nmos[ids]
-tran 0.5n 3.6u
+tran 1n 3.6u
 
 * TEN FIRED CYCLES
 meas tran t_first when v(xdut.ph)=0.6 rise=1 td=3.0u

@@ -1,5 +1,7 @@
 * DRIVER SUPPLY
-vvddd vddd_src 0 {vddd}
+* Both supplies ramp up in the first 10 ns, which gives every corner a
+* plain operating point at zero.
+vvddd vddd_src 0 pwl(0 0 10n {vddd})
 rvddd vddd_src vddd 0.5
 
 * CLOCK, 50 MHz, first rising edge at 10 ns

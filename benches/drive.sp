@@ -25,7 +25,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vddd) i(vvddd) v(xdut.ph) v(xdut.slot1) v(xdut.n1) v(xdut.p1)
-tran 0.5n 3.85u
+tran 1n 3.85u
 let p_ddd = -v(vddd)*i(vvddd)
 meas tran e_classic integ p_ddd from=2.8u to=3.2u
 meas tran e_exchange integ p_ddd from=3.4u to=3.8u

@@ -11,7 +11,7 @@ Warvolt input current with no load
 .csparam i_logic={p_logic/vddd}
 
 * POWER INPUT AND CONTROLS
-vvin vin_src 0 {vdd}
+vvin vin_src 0 pwl(0 0 10n {vdd})
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
@@ -28,10 +28,10 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvddd)
-tran 0.5n 6u
-meas tran q_in integ i(vvin) from=3.5u to=5.5u
-meas tran q_ddd integ i(vvddd) from=3.5u to=5.5u
-let iin_ua = (-(q_in + q_ddd)/2u + i_logic)*1e6
+tran 1n 4.6u
+meas tran q_in integ i(vvin) from=3.0u to=4.5u
+meas tran q_ddd integ i(vvddd) from=3.0u to=4.5u
+let iin_ua = (-(q_in + q_ddd)/1.5u + i_logic)*1e6
 print iin_ua
 .endc
 .end

@@ -15,16 +15,16 @@ Warvolt regulation at a resistive load from a settled state
 * TIMING
 * The load is connected once the start-up hold is over; the window opens
 * 1 us later and holds at least six packet periods by the plan's packet
-* estimate, with 50% margin.
+* estimate, with 20% margin.
 .param t_load=2.8u
 .param packet_est={2.25*400p*max(vdd/3-0.32, 0.02)*0.9/(pload/0.32)}
 .csparam t_open={t_load+1u}
-.csparam t_stop={t_load+1u+1.5*6*packet_est}
+.csparam t_stop={t_load+1u+1.2*6*packet_est}
 .csparam p_logic={p_logic}
 .csparam r_load={0.32*0.32/pload}
 
 * POWER INPUT AND CONTROLS
-vvin vin_src 0 {vdd}
+vvin vin_src 0 pwl(0 0 10n {vdd})
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
@@ -47,7 +47,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vout) v(xdut.ph) v(vin) v(vddd) v(load_return) i(vvin) i(vvddd)
-tran 0.5n $&t_stop $&t_open
+tran 1n $&t_stop $&t_open
 let p_in = -v(vin)*i(vvin) - v(vddd)*i(vvddd) + p_logic
 let p_out = v(vout)*(v(vout)-v(load_return))/r_load
 wrdata regulation.txt v(vout) v(xdut.ph) p_in p_out

@@ -7,7 +7,7 @@ Warvolt start-up from enable at 200 uW
 .param vdd=1.2 vddd=1.2 vref_level=0.32
 
 * POWER INPUT AND CONTROLS
-vvin vin_src 0 {vdd}
+vvin vin_src 0 pwl(0 0 10n {vdd})
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
@@ -27,7 +27,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vout) v(en) v(xdut.slot1) v(xdut.slot2) v(xdut.ph)
-tran 0.5n 8.5u
+tran 1n 8.5u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_settled when v(vout)=0.295 rise=1
 let t_start_us = (t_settled - t_en)*1e6

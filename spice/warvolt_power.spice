@@ -40,155 +40,9 @@ xcdec VOUT VSS warvolt_cdec
 .ends warvolt_power
 
 .subckt warvolt_flycap PLUS MINUS
-* 148 units of 1.355 pF, 200.5 pF in all
-xu1 PLUS MINUS cap_cmim w=30u l=30u
-xu2 PLUS MINUS cap_cmim w=30u l=30u
-xu3 PLUS MINUS cap_cmim w=30u l=30u
-xu4 PLUS MINUS cap_cmim w=30u l=30u
-xu5 PLUS MINUS cap_cmim w=30u l=30u
-xu6 PLUS MINUS cap_cmim w=30u l=30u
-xu7 PLUS MINUS cap_cmim w=30u l=30u
-xu8 PLUS MINUS cap_cmim w=30u l=30u
-xu9 PLUS MINUS cap_cmim w=30u l=30u
-xu10 PLUS MINUS cap_cmim w=30u l=30u
-xu11 PLUS MINUS cap_cmim w=30u l=30u
-xu12 PLUS MINUS cap_cmim w=30u l=30u
-xu13 PLUS MINUS cap_cmim w=30u l=30u
-xu14 PLUS MINUS cap_cmim w=30u l=30u
-xu15 PLUS MINUS cap_cmim w=30u l=30u
-xu16 PLUS MINUS cap_cmim w=30u l=30u
-xu17 PLUS MINUS cap_cmim w=30u l=30u
-xu18 PLUS MINUS cap_cmim w=30u l=30u
-xu19 PLUS MINUS cap_cmim w=30u l=30u
-xu20 PLUS MINUS cap_cmim w=30u l=30u
-xu21 PLUS MINUS cap_cmim w=30u l=30u
-xu22 PLUS MINUS cap_cmim w=30u l=30u
-xu23 PLUS MINUS cap_cmim w=30u l=30u
-xu24 PLUS MINUS cap_cmim w=30u l=30u
-xu25 PLUS MINUS cap_cmim w=30u l=30u
-xu26 PLUS MINUS cap_cmim w=30u l=30u
-xu27 PLUS MINUS cap_cmim w=30u l=30u
-xu28 PLUS MINUS cap_cmim w=30u l=30u
-xu29 PLUS MINUS cap_cmim w=30u l=30u
-xu30 PLUS MINUS cap_cmim w=30u l=30u
-xu31 PLUS MINUS cap_cmim w=30u l=30u
-xu32 PLUS MINUS cap_cmim w=30u l=30u
-xu33 PLUS MINUS cap_cmim w=30u l=30u
-xu34 PLUS MINUS cap_cmim w=30u l=30u
-xu35 PLUS MINUS cap_cmim w=30u l=30u
-xu36 PLUS MINUS cap_cmim w=30u l=30u
-xu37 PLUS MINUS cap_cmim w=30u l=30u
-xu38 PLUS MINUS cap_cmim w=30u l=30u
-xu39 PLUS MINUS cap_cmim w=30u l=30u
-xu40 PLUS MINUS cap_cmim w=30u l=30u
-xu41 PLUS MINUS cap_cmim w=30u l=30u
-xu42 PLUS MINUS cap_cmim w=30u l=30u
-xu43 PLUS MINUS cap_cmim w=30u l=30u
-xu44 PLUS MINUS cap_cmim w=30u l=30u
-xu45 PLUS MINUS cap_cmim w=30u l=30u
-xu46 PLUS MINUS cap_cmim w=30u l=30u
-xu47 PLUS MINUS cap_cmim w=30u l=30u
-xu48 PLUS MINUS cap_cmim w=30u l=30u
-xu49 PLUS MINUS cap_cmim w=30u l=30u
-xu50 PLUS MINUS cap_cmim w=30u l=30u
-xu51 PLUS MINUS cap_cmim w=30u l=30u
-xu52 PLUS MINUS cap_cmim w=30u l=30u
-xu53 PLUS MINUS cap_cmim w=30u l=30u
-xu54 PLUS MINUS cap_cmim w=30u l=30u
-xu55 PLUS MINUS cap_cmim w=30u l=30u
-xu56 PLUS MINUS cap_cmim w=30u l=30u
-xu57 PLUS MINUS cap_cmim w=30u l=30u
-xu58 PLUS MINUS cap_cmim w=30u l=30u
-xu59 PLUS MINUS cap_cmim w=30u l=30u
-xu60 PLUS MINUS cap_cmim w=30u l=30u
-xu61 PLUS MINUS cap_cmim w=30u l=30u
-xu62 PLUS MINUS cap_cmim w=30u l=30u
-xu63 PLUS MINUS cap_cmim w=30u l=30u
-xu64 PLUS MINUS cap_cmim w=30u l=30u
-xu65 PLUS MINUS cap_cmim w=30u l=30u
-xu66 PLUS MINUS cap_cmim w=30u l=30u
-xu67 PLUS MINUS cap_cmim w=30u l=30u
-xu68 PLUS MINUS cap_cmim w=30u l=30u
-xu69 PLUS MINUS cap_cmim w=30u l=30u
-xu70 PLUS MINUS cap_cmim w=30u l=30u
-xu71 PLUS MINUS cap_cmim w=30u l=30u
-xu72 PLUS MINUS cap_cmim w=30u l=30u
-xu73 PLUS MINUS cap_cmim w=30u l=30u
-xu74 PLUS MINUS cap_cmim w=30u l=30u
-xu75 PLUS MINUS cap_cmim w=30u l=30u
-xu76 PLUS MINUS cap_cmim w=30u l=30u
-xu77 PLUS MINUS cap_cmim w=30u l=30u
-xu78 PLUS MINUS cap_cmim w=30u l=30u
-xu79 PLUS MINUS cap_cmim w=30u l=30u
-xu80 PLUS MINUS cap_cmim w=30u l=30u
-xu81 PLUS MINUS cap_cmim w=30u l=30u
-xu82 PLUS MINUS cap_cmim w=30u l=30u
-xu83 PLUS MINUS cap_cmim w=30u l=30u
-xu84 PLUS MINUS cap_cmim w=30u l=30u
-xu85 PLUS MINUS cap_cmim w=30u l=30u
-xu86 PLUS MINUS cap_cmim w=30u l=30u
-xu87 PLUS MINUS cap_cmim w=30u l=30u
-xu88 PLUS MINUS cap_cmim w=30u l=30u
-xu89 PLUS MINUS cap_cmim w=30u l=30u
-xu90 PLUS MINUS cap_cmim w=30u l=30u
-xu91 PLUS MINUS cap_cmim w=30u l=30u
-xu92 PLUS MINUS cap_cmim w=30u l=30u
-xu93 PLUS MINUS cap_cmim w=30u l=30u
-xu94 PLUS MINUS cap_cmim w=30u l=30u
-xu95 PLUS MINUS cap_cmim w=30u l=30u
-xu96 PLUS MINUS cap_cmim w=30u l=30u
-xu97 PLUS MINUS cap_cmim w=30u l=30u
-xu98 PLUS MINUS cap_cmim w=30u l=30u
-xu99 PLUS MINUS cap_cmim w=30u l=30u
-xu100 PLUS MINUS cap_cmim w=30u l=30u
-xu101 PLUS MINUS cap_cmim w=30u l=30u
-xu102 PLUS MINUS cap_cmim w=30u l=30u
-xu103 PLUS MINUS cap_cmim w=30u l=30u
-xu104 PLUS MINUS cap_cmim w=30u l=30u
-xu105 PLUS MINUS cap_cmim w=30u l=30u
-xu106 PLUS MINUS cap_cmim w=30u l=30u
-xu107 PLUS MINUS cap_cmim w=30u l=30u
-xu108 PLUS MINUS cap_cmim w=30u l=30u
-xu109 PLUS MINUS cap_cmim w=30u l=30u
-xu110 PLUS MINUS cap_cmim w=30u l=30u
-xu111 PLUS MINUS cap_cmim w=30u l=30u
-xu112 PLUS MINUS cap_cmim w=30u l=30u
-xu113 PLUS MINUS cap_cmim w=30u l=30u
-xu114 PLUS MINUS cap_cmim w=30u l=30u
-xu115 PLUS MINUS cap_cmim w=30u l=30u
-xu116 PLUS MINUS cap_cmim w=30u l=30u
-xu117 PLUS MINUS cap_cmim w=30u l=30u
-xu118 PLUS MINUS cap_cmim w=30u l=30u
-xu119 PLUS MINUS cap_cmim w=30u l=30u
-xu120 PLUS MINUS cap_cmim w=30u l=30u
-xu121 PLUS MINUS cap_cmim w=30u l=30u
-xu122 PLUS MINUS cap_cmim w=30u l=30u
-xu123 PLUS MINUS cap_cmim w=30u l=30u
-xu124 PLUS MINUS cap_cmim w=30u l=30u
-xu125 PLUS MINUS cap_cmim w=30u l=30u
-xu126 PLUS MINUS cap_cmim w=30u l=30u
-xu127 PLUS MINUS cap_cmim w=30u l=30u
-xu128 PLUS MINUS cap_cmim w=30u l=30u
-xu129 PLUS MINUS cap_cmim w=30u l=30u
-xu130 PLUS MINUS cap_cmim w=30u l=30u
-xu131 PLUS MINUS cap_cmim w=30u l=30u
-xu132 PLUS MINUS cap_cmim w=30u l=30u
-xu133 PLUS MINUS cap_cmim w=30u l=30u
-xu134 PLUS MINUS cap_cmim w=30u l=30u
-xu135 PLUS MINUS cap_cmim w=30u l=30u
-xu136 PLUS MINUS cap_cmim w=30u l=30u
-xu137 PLUS MINUS cap_cmim w=30u l=30u
-xu138 PLUS MINUS cap_cmim w=30u l=30u
-xu139 PLUS MINUS cap_cmim w=30u l=30u
-xu140 PLUS MINUS cap_cmim w=30u l=30u
-xu141 PLUS MINUS cap_cmim w=30u l=30u
-xu142 PLUS MINUS cap_cmim w=30u l=30u
-xu143 PLUS MINUS cap_cmim w=30u l=30u
-xu144 PLUS MINUS cap_cmim w=30u l=30u
-xu145 PLUS MINUS cap_cmim w=30u l=30u
-xu146 PLUS MINUS cap_cmim w=30u l=30u
-xu147 PLUS MINUS cap_cmim w=30u l=30u
-xu148 PLUS MINUS cap_cmim w=30u l=30u
+* Drawn as 148 units of 30 x 30 um (200.5 pF). Simulated as one instance of
+* the same capacitance, which spares 147 subcircuits in every run.
+xu PLUS MINUS cap_cmim w=365.5u l=365.5u
 .ends warvolt_flycap
 
 .subckt warvolt_cdec VOUT VSS
@@ -218,40 +72,7 @@ xt16 VOUT VSS warvolt_cdec_tile
 * inversion, slow and cold. The MIM's Metal5 plate sits on VSS, so its plate
 * parasitics only add to the decoupling and are left out.
 xmos VSS VOUT VSS VSS sg13_lv_nmos w=7040u l=4u ng=160 ad={80*wf*z2} as={wf*(2*z1+79*z2)} pd={160*(wf+z2)} ps={2*(wf*81+2*z1+79*z2)}
-xmim1 VOUT VSS cap_cmim w=30u l=30u
-xmim2 VOUT VSS cap_cmim w=30u l=30u
-xmim3 VOUT VSS cap_cmim w=30u l=30u
-xmim4 VOUT VSS cap_cmim w=30u l=30u
-xmim5 VOUT VSS cap_cmim w=30u l=30u
-xmim6 VOUT VSS cap_cmim w=30u l=30u
-xmim7 VOUT VSS cap_cmim w=30u l=30u
-xmim8 VOUT VSS cap_cmim w=30u l=30u
-xmim9 VOUT VSS cap_cmim w=30u l=30u
-xmim10 VOUT VSS cap_cmim w=30u l=30u
-xmim11 VOUT VSS cap_cmim w=30u l=30u
-xmim12 VOUT VSS cap_cmim w=30u l=30u
-xmim13 VOUT VSS cap_cmim w=30u l=30u
-xmim14 VOUT VSS cap_cmim w=30u l=30u
-xmim15 VOUT VSS cap_cmim w=30u l=30u
-xmim16 VOUT VSS cap_cmim w=30u l=30u
-xmim17 VOUT VSS cap_cmim w=30u l=30u
-xmim18 VOUT VSS cap_cmim w=30u l=30u
-xmim19 VOUT VSS cap_cmim w=30u l=30u
-xmim20 VOUT VSS cap_cmim w=30u l=30u
-xmim21 VOUT VSS cap_cmim w=30u l=30u
-xmim22 VOUT VSS cap_cmim w=30u l=30u
-xmim23 VOUT VSS cap_cmim w=30u l=30u
-xmim24 VOUT VSS cap_cmim w=30u l=30u
-xmim25 VOUT VSS cap_cmim w=30u l=30u
-xmim26 VOUT VSS cap_cmim w=30u l=30u
-xmim27 VOUT VSS cap_cmim w=30u l=30u
-xmim28 VOUT VSS cap_cmim w=30u l=30u
-xmim29 VOUT VSS cap_cmim w=30u l=30u
-xmim30 VOUT VSS cap_cmim w=30u l=30u
-xmim31 VOUT VSS cap_cmim w=30u l=30u
-xmim32 VOUT VSS cap_cmim w=30u l=30u
-xmim33 VOUT VSS cap_cmim w=30u l=30u
-xmim34 VOUT VSS cap_cmim w=30u l=30u
-xmim35 VOUT VSS cap_cmim w=30u l=30u
-xmim36 VOUT VSS cap_cmim w=30u l=30u
+* 36 MIM units of 30 x 30 um above the NMOS, simulated as one instance of
+* the same capacitance
+xmim VOUT VSS cap_cmim w=180.3u l=180.3u
 .ends warvolt_cdec_tile

@@ -1,24 +1,16 @@
 * REPLICA UNIT
-* Eight series copies of a 1/53 slice of X1 (same L, same 1:2 N:P width), gates fully on.
-* Every diffusion here is shared with a neighbour, so z2 is used on both sides.
-.subckt warvolt_pulse_tg8 TOP BOT VDDD VSS
+* Seven series copies of the NMOS half of X1, scaled to 0.15/0.3 um, gates
+* fully on. Every diffusion here is shared with a neighbour, so z2 is used
+* on both sides.
+.subckt warvolt_pulse_rep7 TOP BOT VDDD VSS
 xn1 TOP VDDD n1 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp1 TOP VSS n1 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
 xn2 n1 VDDD n2 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp2 n1 VSS n2 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
 xn3 n2 VDDD n3 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp3 n2 VSS n3 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
 xn4 n3 VDDD n4 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp4 n3 VSS n4 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
 xn5 n4 VDDD n5 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp5 n4 VSS n5 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
 xn6 n5 VDDD n6 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp6 n5 VSS n6 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
-xn7 n6 VDDD n7 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp7 n6 VSS n7 VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
-xn8 n7 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xp8 n7 VSS BOT VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.057p ad=0.057p ps=0.38u pd=0.38u
-.ends warvolt_pulse_tg8
+xn7 n6 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+.ends warvolt_pulse_rep7
 
 .subckt warvolt_pulse VDDD VSS EN PH PHD SLOT1 SLOT2
 
@@ -35,14 +27,16 @@ xdiven DIVB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * REPLICA LEG
 * The loop holds REP at mid-rail, so the replica string spans the lower half of the exchange.
+* 56 NMOS units carry about 1 uA at tt.
 xmref REP PB VDDD VDDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ Iref about 1 uA, 8x the PB diode
-xrep1 REP R1 VDDD VSS warvolt_pulse_tg8
-xrep2 R1 R2 VDDD VSS warvolt_pulse_tg8
-xrep3 R2 R3 VDDD VSS warvolt_pulse_tg8
-xrep4 R3 R4 VDDD VSS warvolt_pulse_tg8
-xrep5 R4 R5 VDDD VSS warvolt_pulse_tg8
-xrep6 R5 R6 VDDD VSS warvolt_pulse_tg8
-xrep7 R6 VSS VDDD VSS warvolt_pulse_tg8
+xrep1 REP R1 VDDD VSS warvolt_pulse_rep7
+xrep2 R1 R2 VDDD VSS warvolt_pulse_rep7
+xrep3 R2 R3 VDDD VSS warvolt_pulse_rep7
+xrep4 R3 R4 VDDD VSS warvolt_pulse_rep7
+xrep5 R4 R5 VDDD VSS warvolt_pulse_rep7
+xrep6 R5 R6 VDDD VSS warvolt_pulse_rep7
+xrep7 R6 R7 VDDD VSS warvolt_pulse_rep7
+xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
 
 * LOOP AMPLIFIER
 * The pair steers its tail into the PB diode only while REP is below MID, so start-up cannot

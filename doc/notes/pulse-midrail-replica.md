@@ -16,3 +16,7 @@ The replica string now runs from a node held at VDDD/2 down to VSS, so it covers
 | ff_hot | 1.14 |
 | ss, -40 C, VDDD 1.32 V | 1.25 |
 | ff, 105 C, VDDD 1.08 V | 0.75 |
+
+## Later change
+
+The string was cut to the NMOS half alone, 56 series NMOS units of 0.15u/0.3u, because the falling-edge exchange now runs through X1's NMOS half and the TG string doubled the device count of every converter run. The slot widths moved by under 3% and the bias start by under 10% at tt, ss_cold and ff_hot (pulse and bias_start benches).
