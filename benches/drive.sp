@@ -8,9 +8,11 @@ Warvolt gate-drive energy in TM_DRV, classic against exchange
 .csparam vddd_v={vddd}
 
 * TESTER SET-UP
-* VIN is held at 0 V. TM_CLASSIC is set for the first window and cleared
-* before the second; each window holds ten whole phase cycles.
-vvin vin_src 0 0
+* The part powers up from VIN, and the tester pulls VIN to 0 V before the
+* start-up hold ends, so the phases run with VIN held at 0 V. TM_CLASSIC is
+* set for the first window and cleared before the second; each window holds
+* ten whole phase cycles.
+vvin vin_src 0 pwl(0 0 10n {vdd} 2.0u {vdd} 2.1u 0)
 rvin vin_src vin 0.5
 ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_src en 50
