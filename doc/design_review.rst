@@ -32,7 +32,8 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - X2 is a minimum-length NMOS, X1 a transmission gate of L = 0.3 um with
        one half switched per slot. Both are counted in the drive bench,
        which takes all VDDD energy.
-     - Row drive_saving (drive bench at every corner).
+     - Row drive_saving (drive bench at every corner); missed, see
+       signoff/pending.
    * - R3
      - Plate parasitics and the pulse generator were missing from the
        efficiency budget, and ss_cold and offset were never budgeted.
@@ -68,9 +69,9 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - A constant-gm bias halves the slot from -40 C to 105 C while the
        exchange gets no faster.
      - medium
-     - The starving current is set by a replica of X1's devices from
-       mid-rail to VSS. A replica held at mid-rail alone over-tracked at
-       ss_cold.
+     - The starving current is set by a string of scaled copies of X1's
+       NMOS half from mid-rail to VSS. A replica held at mid-rail alone
+       over-tracked at ss_cold.
      - Rows slot_margin (drive bench) and edge_time (pulse bench); the
        crossings are pending.
    * - R8

@@ -7,11 +7,9 @@ module warvolt_logic #(
     input  logic clk,
     input  logic en,
     input  logic cmp,         // high while VOUT is below VREF
-    input  logic tm_classic,
     input  logic tm_drv,
     output logic ph,          // phase 1 while high
     output logic drv_en,
-    output logic cs_en,
     output logic cmp_en
 );
 
@@ -62,7 +60,6 @@ module warvolt_logic #(
     end
 
     assign drv_en  = hold_done;
-    assign cs_en   = hold_done && !tm_classic;
     assign cmp_en  = hold_done && !tm_drv;
 
 endmodule

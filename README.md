@@ -15,10 +15,10 @@ Warvolt is a fully integrated 3:1 series-parallel switched-capacitor step-down c
                 │ VOUT                    └──────────▲───────────┘        └─────────▲──────────┘
                 ▼                                    │ DRV_EN CS_EN                 │ PH EN
  VREF ──► warvolt_comp (StrongARM) ──CMP──► regulation logic (SystemVerilog) ──────┘
-               ▲ CLK, CMP_EN                   ▲ CLK EN TM_CLASSIC TM_DRV
+               ▲ CLK, CMP_EN                   ▲ CLK EN TM_DRV
 ```
 
-The top level, spice/warvolt.spice, joins the four blocks and runs the logic in ngspice through d_cosim. The logic's outputs reach the blocks through kit standard cells.
+The top level, spice/warvolt.spice, joins the four blocks and runs the logic in ngspice through d_cosim. The logic's outputs reach the blocks through kit standard cells, and TM_CLASSIC gates CS_EN through a kit cell outside the logic. The logic holds DRV_EN low and PH at 0 for 128 clocks after the synchronised EN, so that the slot bias has started before the first phase cycle.
 
 ## Ports
 
@@ -36,7 +36,44 @@ The top level, spice/warvolt.spice, joins the four blocks and runs the logic in 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (the kit's SPICE models with junction areas and estimated wire loads); nothing is drawn or extracted yet. Unless noted, they come from `signoff run signoff/warvolt.toml` on 2026-12-22 at the commit that added the comparator sized for offset. The drive and bias start-up figures come from `signoff sim signoff/warvolt.toml BENCH --corner C` on the same day, after the drive bench was changed to power up from VIN and TM_CLASSIC was taken out of the logic (the drive figure at ss_cold predates the second change, which left the tt figure unchanged to 0.01%). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.320 / 0.319 | 0.325 / 0.324 / 0.322 |
+| Ripple at 200 uW (mV) | at most 20 | 7.8 | 3.8 | 11.3 |
+| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 59.8 | 61.4 | 47.4 |
+| Efficiency at 20 uW (%), no row | | 38.5 | 47.0 | 23.0 |
+| Start-up to 0.295 V at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
+| No-load input current (uA) | at most 30 at tt | 19.0 | | |
+| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 21.7 | 20.5 | 20.7 |
+| Bias start-up from a VDDD ramp (ns) | at most 2000 | 731 | 1194 | 583 |
+| CDEC, lowest at 0.30 to 0.35 V, -40 to 105 C (nF) | at least 4.5 | 5.14 | 4.73 | 5.45 |
+| Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.80 | 0.89 | 2.44 |
+| S3 shoot-through per fired cycle (fC) | at most 500 | 0.27 | 0.0001 | 42 |
+| X1 slot over exchange time | at least 1.25 | 1.60 | 0.76 | 2.15 |
+| Phase edge to end of slot 2 (ns) | at most 5 | 2.62 | 4.60 | 2.35 |
+| Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.90 | | |
+| Slot overlap during start-up (ns) | at most 0.1 | 0.02 | 0 | 1.99 |
+
+The efficiency figures count VIN and VDDD power and an estimate of the logic's power (1.8 uW at 1.2 V, from the typical Liberty's clock energy of the flops that run after start-up), because the logic draws nothing in d_cosim. The CDEC figures at ss_cold and ff_hot and the edge times come from the block benches (cdec_cv, pulse) run with `signoff sim`. Rows that are missed stand in signoff/pending with their reasons.
+
+### Simulation time
+
+Measured in the full run above on 8 cores, with up to eight runs at once (wall time of each run, so a shared core stretches it):
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| regulation | 9 (3 loads at 3 corners) | 7 to 22 min; 20 uW at ff_hot is the longest |
+| startup | 3 | 19 to 29 min |
+| capability | 3 | 8 to 9 min |
+| noload | 1 | 6 min |
+| drive | 3 | about 7 min |
+| bias_start | 3 | about 3 min |
+| comp_offset | 12 mismatch samples | about 1.5 min |
+| pulse, comparator, cdec_cv | 3 each | under 1 min |
+
+The whole `signoff run` took about 40 minutes, over the 30 minute aim; the start-up runs are the longest because they cover the full 8.5 us.
 
 ## Using it
 
