@@ -19,10 +19,10 @@ xsel_i2p sel_g1 sel_n VMAX VMAX sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 xsel_i2n sel_g1 sel_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsel_i3p sel_g2 sel_g1 VMAX VMAX sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsel_i3n sel_g2 sel_g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* switches carry the P1 pull-up charge, about 1 pC an edge
+* switches carry the P1 pull-up charge, under 1 pC an edge
 xsel_vin VMAX sel_g1 VIN VMAX sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xsel_vddd VMAX sel_g2 VDDD VMAX sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* reservoir, 15 pF of inverted gate, keeps the P1 edge under 5% droop
+* reservoir, 15 pF of inverted gate against about 0.6 pF on P1
 xsel_cap VSS VMAX VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
 * DECODE
@@ -77,8 +77,8 @@ xand_x2 x2_pre ex x2_any VDDD VSS sg13g2_and2_1
 xbuf_x2 x2_on x2_pre VDDD VSS sg13g2_buf_2
 
 * GUARD DETECTORS
-* Ratioed inverters with low trip points. A weak long PMOS against a wide
-* NMOS puts the trip of n1_low near 0.2 V and of n2c_low near 0.35 V.
+* Ratioed inverters. A weak PMOS against a wide NMOS pulls each trip point
+* well below mid-rail.
 xdet_n1p n1_low_b N1 VDDD VDDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdet_n1n n1_low_b N1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xdet_n1i n1_low n1_low_b VDDD VSS sg13g2_buf_1
@@ -93,7 +93,7 @@ xls1_na ls1_a p1_pu_b_lo VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 xls1_nb ls1_b p1_s_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xls1_pa ls1_a ls1_b VMAX VMAX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xls1_pb ls1_b ls1_a VMAX VMAX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* ls1_b follows p1_pu_b_lo; two VMAX inverters buffer it onto the 24 um gate
+* ls1_b follows p1_pu_b_lo; two VMAX inverters buffer it onto the 12 um gate
 xls1_i1p ls1_c ls1_b VMAX VMAX sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xls1_i1n ls1_c ls1_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xls1_i2p p1_pu_b ls1_c VMAX VMAX sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -36,7 +36,7 @@ The top level, spice/warvolt.spice, joins the four blocks and runs the logic in 
 
 ## Results
 
-All figures come from the schematic (the kit's SPICE models with junction areas and estimated wire loads); nothing is drawn or extracted yet. Unless noted, they come from `signoff run signoff/warvolt.toml` on 2026-12-22 at the commit that added the comparator sized for offset. The drive and bias start-up figures come from `signoff sim signoff/warvolt.toml BENCH --corner C` on the same day, after the drive bench was changed to power up from VIN and TM_CLASSIC was taken out of the logic (the drive figure at ss_cold predates the second change, which left the tt figure unchanged to 0.01%). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+All figures come from the schematic (the kit's SPICE models with junction areas and estimated wire loads); nothing is drawn or extracted yet. They come from `make test`, which runs `signoff run signoff/warvolt.toml`, in a clean clone on 2026-12-22 at the commit that gates CS_EN with TM_CLASSIC outside the logic. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,13 +54,13 @@ All figures come from the schematic (the kit's SPICE models with junction areas 
 | X1 slot over exchange time | at least 1.25 | 1.60 | 0.76 | 2.15 |
 | Phase edge to end of slot 2 (ns) | at most 5 | 2.62 | 4.60 | 2.35 |
 | Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.90 | | |
-| Slot overlap during start-up (ns) | at most 0.1 | 0.02 | 0 | 1.99 |
+| Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 2.01 |
 
-The efficiency figures count VIN and VDDD power and an estimate of the logic's power (1.8 uW at 1.2 V, from the typical Liberty's clock energy of the flops that run after start-up), because the logic draws nothing in d_cosim. The CDEC figures at ss_cold and ff_hot and the edge times come from the block benches (cdec_cv, pulse) run with `signoff sim`. Rows that are missed stand in signoff/pending with their reasons.
+The efficiency figures count VIN and VDDD power and an estimate of the logic's power (1.8 uW at 1.2 V, from the typical Liberty's clock energy of the flops that run after start-up), because the logic draws nothing in d_cosim. Rows that are missed stand in signoff/pending with their reasons.
 
 ### Simulation time
 
-Measured in the full run above on 8 cores, with up to eight runs at once (wall time of each run, so a shared core stretches it):
+Measured in an earlier full run of the same benches on 8 cores, with up to eight runs at once (wall time of each run, so a shared core stretches it):
 
 | Bench | Runs | Time of one run |
 |---|---|---|
@@ -73,7 +73,7 @@ Measured in the full run above on 8 cores, with up to eight runs at once (wall t
 | comp_offset | 12 mismatch samples | about 1.5 min |
 | pulse, comparator, cdec_cv | 3 each | under 1 min |
 
-The whole `signoff run` took about 40 minutes, over the 30 minute aim; the start-up runs are the longest because they cover the full 8.5 us.
+In CI, `make test` took 2425 s (40 minutes) in a clean clone with an empty HOME, over the 30 minute aim. The start-up runs are the longest because they cover the full 8.5 us at the full fire rate.
 
 ## Using it
 
