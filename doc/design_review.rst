@@ -72,8 +72,9 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - The starving current is set by a string of scaled copies of X1's
        NMOS half from mid-rail to VSS. A replica held at mid-rail alone
        over-tracked at ss_cold.
-     - Rows slot_margin (drive bench) and edge_time (pulse bench); the
-       crossings are pending.
+     - Rows slot_margin (drive bench; missed at ss_cold, see
+       signoff/pending) and edge_time (pulse bench); the crossings are
+       pending.
    * - R8
      - Nine regulation runs of 12 CPU minutes do not fit the 30 minute CI
        aim, and a window not aligned to packets is off by about 6%.
@@ -104,7 +105,8 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - The logic holds DRV_EN low and PH at 0 for 128 clocks (2.56 us)
        after the synchronised EN, longer than the bias start at every
        corner.
-     - Row slot_overlap (startup bench); row bias_startup.
+     - Row slot_overlap (startup bench; missed at ff_hot by crossover at
+       the slot boundaries, see signoff/pending); row bias_startup.
    * - S3
      - The logic runs in d_cosim and draws nothing, yet efficiency counts
        all VDDD power. A few microwatts of logic power would move the
