@@ -2,6 +2,7 @@ Warvolt regulation at a resistive load from a settled state
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
 .include benches/converter_sources.inc
+.include benches/converter_controls.inc
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
 
 .param vdd=1.2 vddd=1.2 pload=100u vref_level=0.32
@@ -23,15 +24,6 @@ Warvolt regulation at a resistive load from a settled state
 .csparam p_logic={p_logic}
 .csparam r_load={0.32*0.32/pload}
 
-* POWER INPUT AND CONTROLS
-vvin vin_src 0 pwl(0 0 10n {vdd})
-rvin vin_src vin 0.5
-ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
-ren en_src en 50
-vtmc tmc_src 0 0
-rtmc tmc_src tm_classic 1k
-vtmd tmd_src 0 0
-rtmd tmd_src tm_drv 1k
 
 xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
 

@@ -2,19 +2,11 @@ Warvolt start-up from enable at 200 uW
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
 .include benches/converter_sources.inc
+.include benches/converter_controls.inc
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
 
 .param vdd=1.2 vddd=1.2 vref_level=0.32
 
-* POWER INPUT AND CONTROLS
-vvin vin_src 0 pwl(0 0 10n {vdd})
-rvin vin_src vin 0.5
-ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
-ren en_src en 50
-vtmc tmc_src 0 0
-rtmc tmc_src tm_classic 1k
-vtmd tmd_src 0 0
-rtmd tmd_src tm_drv 1k
 
 xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
 
