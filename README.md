@@ -73,7 +73,7 @@ Measured in an earlier full run of the same benches on 8 cores, with up to eight
 | comp_offset | 12 mismatch samples | about 1.5 min |
 | pulse, comparator, cdec_cv | 3 each | under 1 min |
 
-In CI, `make test` took 2425 s (40 minutes) in a clean clone with an empty HOME, over the 30 minute aim. The start-up runs are the longest because they cover the full 8.5 us at the full fire rate.
+In CI, `make test` took 2069 s (35 minutes) in a clean clone with an empty HOME, over the 30 minute aim (2425 s in an earlier run of the same benches). The start-up runs are the longest because they cover the full 8.5 us at the full fire rate.
 
 ## Using it
 
