@@ -1,6 +1,7 @@
 Warvolt pulse-generator bias start-up from a VDDD ramp with EN high
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
+.include spice/warvolt_power.spice
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
 
 .param vdd=1.2 vddd=1.2

@@ -1,6 +1,7 @@
 Warvolt output capability at 0.32 V and the full fire rate
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
+.include spice/warvolt_power.spice
 .include benches/converter_sources.inc
 .include benches/converter_controls.inc
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
@@ -21,7 +22,7 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save i(vhold) v(vout) v(xdut.ph) v(xdut.n2c) v(xdut.xpower.c2b) @n.xdut.xpower.xs3.nsg13_lv_nmos[ids]
+save i(vhold) v(vout) v(xdut.ph) v(xdut.n2c) v(xdut.xpower.c2b) @n.xdut.xpower.xsw.xs3.nsg13_lv_nmos[ids]
 tran 1n 3.6u
 
 * TEN FIRED CYCLES
@@ -33,7 +34,7 @@ let capability_ma = q_out/400n*1e3
 * S3 CONDUCTING FROM VOUT WHILE S7 IS ON
 * The model reports the channel current without its direction, so the
 * direction is taken from the terminal voltages.
-let reverse = @n.xdut.xpower.xs3.nsg13_lv_nmos[ids] * (v(vout) gt v(xdut.xpower.c2b)) * (v(xdut.n2c) gt 0.3)
+let reverse = @n.xdut.xpower.xsw.xs3.nsg13_lv_nmos[ids] * (v(vout) gt v(xdut.xpower.c2b)) * (v(xdut.n2c) gt 0.3)
 meas tran q_shoot integ reverse from=$&t_first to=$&t_last
 let shoot_through_fc = q_shoot/10*1e15
 print capability_ma shoot_through_fc

@@ -1,4 +1,5 @@
 Gate charge of the switch nets
+.include spice/warvolt_power.spice
 
 .param vmax={max(vdd,vddd)}
 

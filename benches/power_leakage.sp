@@ -1,4 +1,5 @@
 Power stage leakage
+.include spice/warvolt_power.spice
 
 .param vmax={max(vdd,vddd)}
 .csparam vddd_level={vddd}

@@ -1,4 +1,5 @@
 Power stage, open loop
+.include spice/warvolt_power.spice
 
 .param period=100n t0=5n vmax={max(vdd,vddd)}
 .csparam rload={0.32*0.32/100u}
