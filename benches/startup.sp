@@ -20,15 +20,25 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vout) v(en) v(xdut.slot1) v(xdut.slot2) v(xdut.ph)
-tran 1n 8.5u
+tran 1n 6u
 meas tran t_en when v(en)=0.6 rise=1
-meas tran t_settled when v(vout)=0.295 rise=1
-let t_start_us = (t_settled - t_en)*1e6
+
+* SETTLING
+* The start-up time runs to the last moment VOUT lies outside the band.
+* The run must show VOUT inside for its last 1.5 us, more than ten packet
+* periods at this load; otherwise the start-up is not shown and the run fails.
+let outside = (v(vout) lt 0.295) + (v(vout) gt 0.345)
+let t_last_out = vecmax(time*(outside gt 0))
+if t_last_out > 4.5e-6
+  echo ERROR VOUT has not stayed inside 0.295 to 0.345 V for the last 1.5 us of the run
+  quit 1
+end
+let t_start_us = (t_last_out - t_en)*1e6
 
 * The two slots must never be high together, least of all while the bias
 * is still starting.
 let both = (v(xdut.slot1) gt 0.6) * (v(xdut.slot2) gt 0.6)
-meas tran overlap integ both from=0 to=8.5u
+meas tran overlap integ both from=0 to=6u
 let slot_overlap_ns = overlap*1e9
 print t_start_us slot_overlap_ns
 .endc

@@ -118,3 +118,122 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
        gated once the hold ends. The figure from the routed netlist is
        pending with the flow.
      - regulation and noload benches.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, with the driver bench
+rerun at tt and the whole of CI rerun on a clean clone. Its findings are D1
+to D10. A second reading of the revised plan, by hand calculation, added E1
+to E5. Most of these are still open; each open one stands in
+signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The drive saving is 21.7 / 20.5 / 20.7% at tt / ss_cold / ff_hot
+       against 28%. Decode, pre-drivers, level shifters, detectors and the
+       pulse generator (about 1.4 pJ a cycle in both modes) and 0.35 pJ of
+       exchange switches dilute a 42% share on the gates.
+     - high
+     - Open. The revised drive budget (custom decode, N2C charge recovered,
+       X1 sized at ss_cold) is not built yet.
+     - Rows drive_saving in warvolt and in warvolt_core (drive_core bench,
+       20.7% at tt on the schematic); pending.
+   * - D2
+     - On the 2 to 1 edge X2 ends slot 1 with N1 at 0.31 V and N2S at
+       0.92 V, because it waits about 0.55 ns for N2C to fall below S7's
+       threshold.
+     - high
+     - Open. N2C must fall before slot 1 begins.
+     - The per-part energy bench, not built yet; pending.
+   * - D3
+     - The replica loop of the slot bias is a feedback amplifier whose
+       stability is not shown.
+     - high
+     - Open. The loop amplifier becomes its own leaf cell, broken at its
+       output by double injection.
+     - Row bias_loop_stability; pending.
+   * - D4
+     - At ss_cold the X1 exchange takes 2.5 ns against a 1.9 ns slot
+       (margin 0.76).
+     - medium
+     - Open.
+     - Row slot_margin; pending.
+   * - D5
+     - SLOT1 and SLOT2 cross over at every slot boundary, 2.0 ns in all at
+       ff_hot during start-up.
+     - medium
+     - Open. Break-before-make between the slots.
+     - Row slot_overlap; pending.
+   * - D6
+     - The start-up time was the first rise of VOUT through 0.295 V, which
+       an overshoot above 0.345 V would pass.
+     - medium
+     - Fixed. The time runs to the last moment VOUT is outside 0.295 to
+       0.345 V, and the run fails unless VOUT stays inside for its last
+       1.5 us.
+     - Row startup (startup bench).
+   * - D7
+     - The no-load window of 1.5 us holds zero or one packet.
+     - medium
+     - Open. A run at tt showed a single packet in 12 us, so whole packet
+       periods need a run far longer than CI allows. The current is still
+       taken over a fixed window.
+     - Row noload_current; item noload_window in signoff/pending.
+   * - D8
+     - The comparator draws 11.5 uA against 4 uA planned.
+     - medium
+     - Open.
+     - Rows efficiency and efficiency_stretch; pending.
+   * - D9
+     - CI took 330 CPU-minutes and its start-up run at ss_cold passed its
+       time-out.
+     - high
+     - Partly. The start-up run now stops at 6 us instead of 8.5 us, and
+       .ci/run prints its CPU time. The 200 CPU-minute budget is not met
+       yet.
+     - CPU time printed by .ci/run; item ci_budget in signoff/pending.
+   * - D10
+     - A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW
+       stopped with "timestep too small" during a near-balanced comparator
+       decision.
+     - high
+     - Open.
+     - Item timestep_case in signoff/pending.
+   * - E1
+     - X1 sized for the slot margin at ss_cold needs more gate energy than
+       the first budget booked.
+     - high
+     - Open, with D1 and D4.
+     - Rows drive_saving, slot_margin and edge_time.
+   * - E2
+     - The logic and input buffers cost about 0.10 pJ a phase cycle, not
+       0.05 pJ.
+     - medium
+     - Open. The drive bench does not add the logic's power yet.
+     - Item drive_logic_power in signoff/pending.
+   * - E3
+     - The simulation budget left out the model bench, the flow, the
+       faults and the extracted switch array.
+     - high
+     - Open, with D9.
+     - CPU time printed by .ci/run.
+   * - E4
+     - No locked corner exercises the VMAX selector.
+     - medium
+     - Open. The block bench with VDDD 0.24 V below VIN is not built yet.
+     - Item vmax_leakage in signoff/pending.
+   * - E5
+     - The loop amplifier's output is an inner net once drawn, and a plain
+       LC break at that node would drop its loading pole.
+     - high
+     - Open, with D3.
+     - Row bias_loop_stability.

@@ -1,0 +1,64 @@
+Warvolt driver core in TM_DRV conditions, classic against exchange
+.lib cornerMOSlv.lib mos_tt
+.include spice/warvolt_pulse.spice
+.include spice/warvolt_driver.spice
+.include spice/warvolt_switches.spice
+.include spice/warvolt_power.spice
+.param vdd=1.2 vddd=1.2
+
+* SUPPLIES
+* VIN is held at 0 V as a tester holds it in TM_DRV.
+vvin vin_src 0 0
+rvin vin_src vin 0.5
+vvddd vddd_src 0 pwl(0 0 10n {vddd})
+rvddd vddd_src vddd 0.5
+
+* CONTROLS
+* DRV_EN stands for the logic's start-up hold and rises once the slot bias
+* has settled at every corner. CS_EN is the inverse of TM_CLASSIC: the
+* first window is classic, the second exchanges.
+ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+ren en_src en 50
+vdrv drv_src 0 pwl(0 0 2.0u 0 2.0001u {vddd})
+rdrv drv_src drv_en 50
+vcs cs_src 0 pwl(0 0 2.65u 0 2.6501u {vddd})
+rcs cs_src cs_en 50
+
+* PH, toggled every 20 ns clock, from a 50 ohm source with 100 ps edges
+vph ph_src 0 pulse(0 {vddd} 2.01u 100p 100p 19.9n 40n)
+rph ph_src ph 50
+
+xpulse vddd 0 en ph phd slot1 slot2 warvolt_pulse
+xdrv vddd vmax 0 vin phd slot1 slot2 drv_en cs_en p1 n1 n2s n2c warvolt_driver
+xsw vin vout 0 vmax p1 n1 n2s n2c c1t c1b c2t c2b warvolt_switches
+
+* NEXT STAGE
+* The flying capacitors and the bench load on VOUT, as in the converter
+xc1 c1t c1b warvolt_flycap
+xc2 c2t c2b warvolt_flycap
+cload vout 0 2n
+
+* ESTIMATED WIRE LOADS, as in the top level, until the core is drawn
+cw_p1 p1 0 60f
+cw_n1 n1 0 60f
+cw_n2s n2s 0 60f
+cw_n2c n2c 0 60f
+cw_phd phd 0 10f
+cw_slot1 slot1 0 10f
+cw_slot2 slot2 0 10f
+
+.control
+set num_threads=1
+save v(vddd) i(vvddd) v(ph)
+tran 1n 3.12u
+
+* TEN WHOLE PHASE CYCLES A MODE
+let p_ddd = -v(vddd)*i(vvddd)
+meas tran e_classic integ p_ddd from=2.2u to=2.6u
+meas tran e_exchange integ p_ddd from=2.7u to=3.1u
+let e_classic_pj = e_classic/10*1e12
+let e_exchange_pj = e_exchange/10*1e12
+let saving_pct = 100*(1 - e_exchange/e_classic)
+print e_classic_pj e_exchange_pj saving_pct
+.endc
+.end

@@ -56,6 +56,10 @@ All figures come from the schematic (the kit's SPICE models with junction areas 
 | Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.90 | | |
 | Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 2.01 |
 
+The start-up figures above are the first rise of VOUT through 0.295 V. The start-up bench now takes the last moment VOUT lies outside 0.295 to 0.345 V and runs to 6 us, failing unless VOUT stays inside for the last 1.5 us; a shortened run of it at tt (signoff sim, schematic) gave 3.00 us.
+
+The drawn core has its own configuration, signoff/warvolt_core.toml, whose bench drive_core runs the pulse generator, the drivers and the switches alone in TM_DRV conditions. On the schematic at tt (signoff sim) it gives 4.45 pJ a cycle classic and 3.53 pJ exchanging, a saving of 20.7%, in 106 s of CPU. No block is drawn yet.
+
 The efficiency figures count VIN and VDDD power and an estimate of the logic's power (1.8 uW at 1.2 V, from the typical Liberty's clock energy of the flops that run after start-up), because the logic draws nothing in d_cosim. Rows that are missed stand in signoff/pending with their reasons.
 
 ### Simulation time
@@ -84,7 +88,7 @@ make typical
 make test
 ```
 
-`make test` builds the logic for d_cosim, runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL.
+`make test` builds the logic for d_cosim, runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL. .ci/run prints the wall time and the CPU time of `make test`.
 
 ## Sign-off
 
@@ -94,11 +98,11 @@ The project needs the `signoff` command of this machine, which judges every figu
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit per block, and the top level |
+| spice/ | one subcircuit per block, and the top level; warvolt_power joins the switch leaf warvolt_switches with the capacitors and CDEC |
 | rtl/warvolt_logic.sv | regulation logic |
 | benches/ | ngspice decks, named as the locked rows name them |
 | scripts/packet_window.tcl | regulation figures over whole packet periods |
 | tests/ | tests of the measurement script, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, locked limits and open items |
+| signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core), locked limits and open items |
 | doc/design_review.rst | review findings and the runs that cover them |
 | doc/notes/ | design failures met on the way, with cause and fix |
