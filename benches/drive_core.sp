@@ -7,8 +7,9 @@ Warvolt driver core in TM_DRV conditions, classic against exchange
 .param vdd=1.2 vddd=1.2
 
 * SUPPLIES
-* VIN is held at 0 V as a tester holds it in TM_DRV.
-vvin vin_src 0 0
+* The part powers up from VIN, and the tester pulls VIN to 0 V before the
+* drivers start, as in TM_DRV.
+vvin vin_src 0 pwl(0 0 10n {vdd} 1.5u {vdd} 1.6u 0)
 rvin vin_src vin 0.5
 vvddd vddd_src 0 pwl(0 0 10n {vddd})
 rvddd vddd_src vddd 0.5
