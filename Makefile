@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic typical unit test clean
+.PHONY: all logic typical unit test clean crossings
 
 all: logic
 
@@ -38,3 +38,7 @@ test: logic unit
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Block benches at the supply, process and capacitor crossings, outside CI
+crossings: logic
+	tclsh scripts/crossings.tcl doc/crossings.md

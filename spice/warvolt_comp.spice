@@ -6,7 +6,8 @@ xgate ck CLK CMP_EN VDDD VSS sg13g2_nand2b_1
 
 * STRONGARM LATCH
 * PMOS inputs, because both inputs sit near 0.32 V. Evaluates while ck is low.
-xtail tail ck VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail tail ck tsrc VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcut tsrc done VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 8 um2 per side; with the 2 um2 latch devices below, the offset sigma is
 * 1.9 mV over 12 mismatch samples at tt
 xin1 x1 VOUT tail VDDD sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -19,6 +20,15 @@ xrx1 x1 ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 xrx2 x2 ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xro1 o1 ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xro2 o2 ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* TAIL CUT
+* Once either latch output has tripped its inverter, done turns xcut off,
+* so the tail, the pair's drains and the winning output stop charging
+* towards VDDD for the rest of the evaluation.
+xdone_p1 done o1_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdone_p2 done o2_n VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdone_n1 done o1_n dmid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdone_n2 dmid o2_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SR LATCH
 * Equal inverters on both outputs keep the latch loads matched. o1 wins
