@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic typical unit test clean crossings
+.PHONY: all logic typical unit test clean crossings timestep-case
 
 all: logic
 
@@ -42,3 +42,7 @@ test: logic unit
 # Block benches at the supply, process and capacitor crossings, outside CI
 crossings: logic
 	tclsh scripts/crossings.tcl doc/crossings.md
+
+# The regulation run that once stopped with "timestep too small", kept as a case
+timestep-case: logic
+	signoff sim signoff/warvolt.toml regulation --corner tt --at pload=200u --at vdd=1.08 --at vddd=1.2

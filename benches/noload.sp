@@ -20,11 +20,20 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vvddd)
+save v(vout) v(xdut.ph) i(vvin) i(vvddd)
 tran 1n 4.6u
 meas tran q_in integ i(vvin) from=3.0u to=4.5u
 meas tran q_ddd integ i(vvddd) from=3.0u to=4.5u
 let iin_ua = (-(q_in + q_ddd)/1.5u + i_logic)*1e6
-print iin_ua
+
+* PACKETS IN THE WINDOW
+* A no-load packet comes hundreds of microseconds apart, so the window
+* normally holds none; one inside it would add about 20 uA here.
+let ph_high = (v(xdut.ph) gt 0.6) * (time ge 3.0u) * (time le 4.5u)
+let last = length(ph_high) - 1
+let before = last - 1
+let rises = ph_high[1,$&last] * (1 - ph_high[0,$&before])
+let packets = mean(rises) * length(rises)
+print iin_ua packets
 .endc
 .end

@@ -9,7 +9,7 @@ xgate ck CLK CMP_EN VDDD VSS sg13g2_nand2b_1
 xtail tail ck tsrc VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcut tsrc done VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 8 um2 per side; with the 2 um2 latch devices below, the offset sigma is
-* 1.9 mV over 12 mismatch samples at tt
+* 1.8 mV over 12 mismatch samples at tt
 xin1 x1 VOUT tail VDDD sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xin2 x2 VREF tail VDDD sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xpc1 o1 o2 x1 VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
