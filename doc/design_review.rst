@@ -191,8 +191,10 @@ signoff/pending with its figure.
    * - D8
      - The comparator draws 11.5 uA against 4 uA planned.
      - medium
-     - Open.
-     - Rows efficiency and efficiency_stretch; pending.
+     - Partly. The tail is cut once the latch has decided: 7.8 uA at tt
+       and 13.5 uA at ff_hot (17.2 uA before), still above the plan.
+     - Comparator bench at three corners; rows efficiency and
+       efficiency_stretch; item comparator_current in signoff/pending.
    * - D9
      - CI took 330 CPU-minutes and its start-up run at ss_cold passed its
        time-out.
@@ -206,8 +208,10 @@ signoff/pending with its figure.
        stopped with "timestep too small" during a near-balanced comparator
        decision.
      - high
-     - Open.
-     - Item timestep_case in signoff/pending.
+     - Open. The same run now ends normally at two later commits, and a
+       comparator run at exactly zero overdrive also ends normally, so the
+       stop is not reproduced and its cause is not found.
+     - make timestep-case; item timestep_case in signoff/pending.
    * - E1
      - X1 sized for the slot margin at ss_cold needs more gate energy than
        the first budget booked.
@@ -229,8 +233,10 @@ signoff/pending with its figure.
    * - E4
      - No locked corner exercises the VMAX selector.
      - medium
-     - Open. The block bench with VDDD 0.24 V below VIN is not built yet.
-     - Item vmax_leakage in signoff/pending.
+     - Fixed. The vmax_leakage bench holds VDDD 0.24 V below VIN in the
+       phase-2 idle state: S1 passes 1.03 uA at ff_hot (signoff sim,
+       schematic).
+     - Project row s1_leakage (at most 6 uA) at every corner.
    * - E5
      - The loop amplifier's output is an inner net once drawn, and a plain
        LC break at that node would drop its loading pole.
