@@ -184,9 +184,10 @@ signoff/pending with its figure.
    * - D7
      - The no-load window of 1.5 us holds zero or one packet.
      - medium
-     - Open. A run at tt showed a single packet in 12 us, so whole packet
+     - Partly. A run at tt showed a single packet in 12 us, so whole packet
        periods need a run far longer than CI allows. The current is still
-       taken over a fixed window.
+       taken over a fixed window, which now prints its packet count (0 at
+       tt, 15.5 uA).
      - Row noload_current; item noload_window in signoff/pending.
    * - D8
      - The comparator draws 11.5 uA against 4 uA planned.
