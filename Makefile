@@ -8,15 +8,29 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic typical unit test clean
+.PHONY: all logic layout typical unit test clean
 
-all: logic
+all: logic layout
 
 logic: $(VVP)
 
 $(VVP): rtl/warvolt_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Magic runs each script in batch from the project root. A Tcl error leaves
+# Magic reading its input, so stdin is closed to end the run.
+MAGIC := magic -dnull -noconsole \
+	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SWITCHES := $(BUILD)/layout/warvolt_switches.gds
+
+layout: $(SWITCHES)
+
+$(SWITCHES): layout/warvolt_switches.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
 
 clean:
 	rm -rf $(BUILD)
@@ -29,7 +43,7 @@ unit:
 	tclsh tests/packet_window_test.tcl
 
 # Everything CI runs: unit tests, then every configuration whole
-test: logic unit
+test: logic unit layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
