@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout typical unit test clean
+.PHONY: all logic layout mim_unit typical unit test clean
 
 all: logic layout
 
@@ -24,13 +24,27 @@ $(VVP): rtl/warvolt_logic.sv
 MAGIC := magic -dnull -noconsole \
 	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SWITCHES := $(BUILD)/layout/warvolt_switches.gds
+MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
+MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
 
-layout: $(SWITCHES)
+layout: $(SWITCHES) $(MIM_UNIT)
 
 $(SWITCHES): layout/warvolt_switches.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
+
+$(MIM_UNIT): layout/warvolt_mim_unit.tcl
+	rm -rf $(dir $@)
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+# Plate-to-substrate capacitance of one MIM unit, extracted by Magic
+mim_unit: $(MIM_UNIT)
+	$(MAGIC) scripts/mim_unit_parasitics.tcl </dev/null >$(MIM_LOG) 2>&1 \
+	    || { cat $(MIM_LOG); exit 1; }
+	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
+	@sed -n '/^plate to substrate/,/^C of one unit/p' $(MIM_LOG)
 
 clean:
 	rm -rf $(BUILD)
