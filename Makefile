@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout mim_unit typical unit test clean
+.PHONY: all logic layout mim_unit picture typical unit test clean
 
 all: logic layout
 
@@ -45,6 +45,17 @@ mim_unit: $(MIM_UNIT)
 	    || { cat $(MIM_LOG); exit 1; }
 	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
 	@sed -n '/^plate to substrate/,/^C of one unit/p' $(MIM_LOG)
+
+# Picture of the switch layout for the documents, drawn by KLayout in batch
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+picture: $(SWITCHES)
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	view = lay.LayoutView(); view.load_layout("$<"); \
+	view.load_layer_props("$(LAYER_PROPERTIES)"); \
+	view.max_hier(); view.zoom_fit(); \
+	view.save_image("doc/warvolt_switches.png", 1000, 620)'
 
 clean:
 	rm -rf $(BUILD)
