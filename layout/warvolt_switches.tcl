@@ -116,6 +116,23 @@ proc line {net y1 y2 xstart} {
         [expr {$t2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
+# Source and drain straps are doubled on Metal4 over the fingers and on
+# Metal5 all the way to the trunk, which cuts their resistance to a third
+# over the fingers and to a half beyond them.
+proc strap {net y1 y2 xstart} {
+    global trunk
+    line $net $y1 $y2 $xstart
+    lassign [dict get $trunk $net] t1 t2
+    set inner [list [expr {$xstart + 0.05}] [expr {$y1 + 0.05}] \
+        -0.05 [expr {$y2 - 0.05}]]
+    rect m4 $xstart $y1 0.0 $y2
+    rect via3 {*}$inner
+    rect via4 {*}$inner
+    rect m5 $xstart $y1 $t2 $y2
+    rect via4 [expr {$t1 + 0.05}] [expr {$y1 + 0.05}] \
+        [expr {$t2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
 foreach row $rows {
     dict with row {}
     set xstart [expr {$first - 0.3}]
@@ -131,8 +148,8 @@ foreach row $rows {
                 [expr {$xs + 0.1}] [expr {$center - 0.3}]
         }
     }
-    line $outer [expr {$center + 0.2}] [expr {$center + 1.8}] $xstart
-    line $inner [expr {$center - 1.7}] [expr {$center - 0.2}] $xstart
+    strap $outer [expr {$center + 0.2}] [expr {$center + 1.8}] $xstart
+    strap $inner [expr {$center - 1.7}] [expr {$center - 0.2}] $xstart
 
     # Gate rail
     rect via2 [expr {$first + 0.05}] [expr {$rail + 0.045}] \
