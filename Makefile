@@ -44,7 +44,7 @@ mim_unit: $(MIM_UNIT)
 	$(MAGIC) scripts/mim_unit_parasitics.tcl </dev/null >$(MIM_LOG) 2>&1 \
 	    || { cat $(MIM_LOG); exit 1; }
 	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
-	@sed -n '/^plate to substrate/,/^C of one unit/p' $(MIM_LOG)
+	@sed -n '/^Plate to substrate/,/^C of one unit/p' $(MIM_LOG)
 
 # Picture of the switch layout for the documents, drawn by KLayout in batch
 PYTHON_EXE ?= python3

@@ -7,8 +7,9 @@ cd build/layout/mim_unit
 set unit_ff [expr {1.5 * 30 * 30}]
 set estimate {PLUS 0.1 MINUS 0.5}
 
-# Sum of the capacitance from each port to the substrate in an ext2spice deck
-proc plate_caps {deck} {
+# Sum of the capacitance from each port to the substrate in an ext2spice deck,
+# over the nodes of the listed instances only if a list is given
+proc plate_caps {deck {instances {}}} {
     set caps [dict create PLUS 0.0 MINUS 0.0]
     set scale {a 1e-3 f 1.0 p 1e3}
     set file [open $deck]
@@ -17,7 +18,9 @@ proc plate_caps {deck} {
                 $line - a b value unit]} continue
         if {$b ne "sub"} {lassign [list $b $a] a b}
         if {$b ne "sub"} continue
-        set plate [lindex [split $a /] end]
+        set path [split $a /.]
+        set plate [lindex $path end]
+        if {[llength $instances] && [lindex $path 0] ni $instances} continue
         if {![dict exists $caps $plate]} {
             error "unexpected node $a to the substrate in $deck"
         }
@@ -25,11 +28,20 @@ proc plate_caps {deck} {
             + $value * [dict get $scale $unit]}]
     }
     close $file
+    dict for {plate value} $caps {
+        if {$value <= 0.0} {error "no capacitance from $plate to the substrate in $deck"}
+    }
     return $caps
 }
 
+# Magic's hierarchical extraction takes most of the Metal5 plate's area
+# capacitance off again where the cell's tab overlaps the generated plate,
+# so every cell is flattened first.
 proc extract_cell {cell} {
     load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    set cell ${cell}_flat
     select top cell
     extract all
     ext2spice cthresh 0
@@ -55,14 +67,17 @@ foreach row {-1 0 1} {
 }
 
 # REPORT
-set results [list "one unit" 1 [plate_caps [extract_cell warvolt_mim_unit]] \
-    "3 x 3 tile, per unit" 9 [plate_caps [extract_cell warvolt_mim_tile]]]
-puts [format "%-42s %8s %8s %10s" "plate to substrate" "fF" "% of C" \
-    "estimate %"]
+set unit [extract_cell warvolt_mim_unit]
+set tile [extract_cell warvolt_mim_tile]
+set results [list "unit alone" 1 [plate_caps $unit] \
+    "3 x 3 tile, mean" 9 [plate_caps $tile] \
+    "3 x 3 tile, middle column" 3 [plate_caps $tile {x1 x4 x7}]]
+puts "Plate to substrate, per unit"
+puts [format "%-26s %-16s %8s %8s %10s" case plate fF "% of C" "estimate %"]
 foreach {case count caps} $results {
     foreach {plate name} {MINUS "bottom (Metal5)" PLUS "top (TopMetal1)"} {
         set value [expr {[dict get $caps $plate] / $count}]
-        puts [format "%-42s %8.2f %8.3f %10.1f" "$case, $name" $value \
+        puts [format "%-26s %-16s %8.2f %8.3f %10.1f" $case $name $value \
             [expr {100.0 * $value / $unit_ff}] [dict get $estimate $plate]]
     }
 }
