@@ -1,0 +1,57 @@
+# Power stage: drawn switches
+
+The seven power switches are drawn by layout/warvolt_switches.tcl in Magic from the kit's sg13_lv_nmos and sg13_lv_pmos generators. `make layout` builds build/layout/warvolt_switches.gds, and both configurations simulate the netlist that sign-off extracts from it. doc/warvolt_switches.png shows the layout (`make picture`).
+
+## Floor plan
+
+- Each switch is one generated device in a row of its own, with the schematic's length and finger count of 4 um fingers, so the extracted fingers merge back into the schematic's seven devices.
+- Each row has its own guard ring: substrate ties around every NMOS and an n-well tie ring around each PMOS, tied to VMAX for S1 and to C2T for S2. Rows on different wells are 2 um apart, the NMOS rows 1 um.
+- The outer diffusion strips of every row carry the schematic's source, so the drawn junctions follow the schematic's ad and as.
+- The rows are right-aligned, with one vertical Metal4 trunk per port to their right (2 um wide for the source and drain nets, 1 um for the gates and VMAX). Every port is labelled on its trunk in the top cell.
+- Each row sends four Metal3 lines to the trunks: the gate from the generator's top gate rail, the outer strips from the upper half of the fingers, the inner strips from the lower half, and the guard ring from a via column on its right side. The source and drain lines are 1.5 and 1.6 um wide, doubled on Metal4 over the fingers and on Metal5 up to the trunk.
+
+## Checks
+
+Extracted layout, from the project root:
+
+| Check | Command | Result | CPU |
+|---|---|---|---|
+| Magic DRC | `make layout` | 0 errors | 2 s |
+| DRC, kit's KLayout deck | `signoff run signoff/warvolt_core.toml --only drc,lvs,pex` | no violation | 13 s for the three |
+| LVS | same run | 7 devices and 12 ports match (376 fingers merged) | |
+| Wiring capacitance | same run | 993 fF, capacitance only | |
+| Area | same run | 4506 um2 | |
+| Extraction | `signoff extract signoff/warvolt_core.toml warvolt_switches` | build/extracted/warvolt_switches.spice | 2 s |
+
+## Drive core on the extracted switches
+
+`signoff sim signoff/warvolt_core.toml drive_core --corner tt`, once with the layout key and once from a copy of the configuration with the key emptied, both runs at the same time on the same machine:
+
+| Switches | Classic (pJ) | Exchange (pJ) | saving_pct | CPU (s) |
+|---|---|---|---|---|
+| Schematic | 4.447 | 3.529 | 20.65 | 86.0 |
+| Extracted layout | 4.799 | 3.678 | 23.36 | 179.4 |
+
+The extracted switches add 130 fF of wiring to P1, 104 fF to N1 and about 70 fF each to N2S and N2C. This is gate charge that the exchange recycles, while the fixed overhead of the driver and the pulse generator stays the same, so the saving rises. Note that the deck still carries its estimated 60 fF on each gate net for the wires to the drivers, part of which the extracted switches now hold themselves.
+
+The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7.
+
+## Wire resistance
+
+Only capacitance is extracted. From Magic's sheet resistance of 88 mohm per square for Metal3 to Metal5, the straps of each row (a third of their resistance over the fingers, where the current is collected evenly, and all of it from the row's end to the trunk) come to:
+
+| Switch | Row length (um) | Straps (ohm) | On-resistance at ss_cold (ohm) |
+|---|---|---|---|
+| S1 | 24.8 | 1.09 | 41.4 |
+| S2 | 45.2 | 1.28 | 22.6 |
+| S3 | 57.6 | 1.31 | 6.1 |
+| S4 | 23.7 | 0.65 | 14.9 |
+| S5 | 11.6 | 0.65 | 33.3 |
+| S6 | 23.7 | 0.80 | 14.9 |
+| S7 | 11.6 | 0.80 | 33.3 |
+
+The on-resistances are the switch_sweep figures at ss_cold divided by the widths. Over the phase-1 loop (S1, S2 and S3) the straps add 3.7 ohm to about 70 ohm, about 5%, which the extracted netlist leaves out. The trunks are left to the level above, which can tap them anywhere along their 53 um (2.3 ohm end to end for a 2 um trunk), and the wires to the capacitor arrays are not counted here either.
+
+## What failed first
+
+The first script drew each device with its gate contact on top only and tied the guard ring through a via bar along its bottom side. With the bottom gate contact left out, the generator placed the ring too close to the open gate ends: Magic reported 686 errors, all of them pSD.i or pSD.j (gate to tap spacing, 0.3 um). Every device now has gate contacts at both ends, where the generator keeps the ring at the rule's distance, and the ring is tied through a via column on its right side. A first stack of Via3 and Via4 along the straps also lacked Metal4 around it (V4.c1) until the Metal4 strap was drawn under the vias.
