@@ -32,9 +32,25 @@ Extracted layout, from the project root:
 | Schematic | 4.447 | 3.529 | 20.65 | 86.0 |
 | Extracted layout | 4.799 | 3.678 | 23.36 | 179.4 |
 
+In the whole configuration run (`signoff run signoff/warvolt_core.toml -j 2`, 441 s of CPU for every check) the extracted switches gave 23.36% at tt and 21.91% at ff_hot. ss_cold is below.
+
 The extracted switches add 130 fF of wiring to P1, 104 fF to N1 and about 70 fF each to N2S and N2C. This is gate charge that the exchange recycles, while the fixed overhead of the driver and the pulse generator stays the same, so the saving rises. Note that the deck still carries its estimated 60 fF on each gate net for the wires to the drivers, part of which the extracted switches now hold themselves.
 
 The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7.
+
+## Drive core at ss_cold
+
+With the extracted switches, `signoff run signoff/warvolt_core.toml` gets no value from drive_core at ss_cold: ngspice stops with "timestep too small" at 2.05 us, on node vin, 3.6 ns after the second rising PH edge, near the end of that edge's sequence. tt and ff_hot run. We ran the same deck by hand with ngspice, each time with one change:
+
+| Change to the ss_cold deck | saving_pct | CPU (s) |
+|---|---|---|
+| None | stops at 2.05 us | |
+| reltol=1e-4 in place of 1e-3 | 22.35 | 408 |
+| The 70 fF between VIN and C1T left out | 22.29 | 207 |
+| Every extracted capacitor on VIN left out | 22.02 | 202 |
+| Every extracted capacitor left out | 18.10 | 212 |
+
+The trigger is the coupling between S1's two straps, which run 0.4 um apart on three layers along the row. It is a real capacitance across S1, so it stays in the layout. The run needs the tighter reltol, which the kit's MOS models often need in this project, at twice the CPU time.
 
 ## Wire resistance
 
