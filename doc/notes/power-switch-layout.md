@@ -4,7 +4,7 @@ The seven power switches are drawn by layout/warvolt_switches.tcl in Magic from 
 
 ## Floor plan
 
-- Each switch is one generated device in a row of its own, with the schematic's length and finger count of 4 um fingers, so the extracted fingers merge back into the schematic's seven devices.
+- Each switch is one generated device in a row of its own, with the schematic's channel length and number of 4 um fingers, so the extracted fingers merge back into the schematic's seven devices.
 - Each row has its own guard ring: substrate ties around every NMOS and an n-well tie ring around each PMOS, tied to VMAX for S1 and to C2T for S2. Rows on different wells are 2 um apart, the NMOS rows 1 um.
 - The outer diffusion strips of every row carry the schematic's source, so the drawn junctions follow the schematic's ad and as.
 - The rows are right-aligned, with one vertical Metal4 trunk per port to their right (2 um wide for the source and drain nets, 1 um for the gates and VMAX). Every port is labelled on its trunk in the top cell.
