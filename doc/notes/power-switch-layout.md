@@ -34,9 +34,16 @@ Extracted layout, from the project root:
 
 In the whole configuration run (`signoff run signoff/warvolt_core.toml -j 2`, 441 s of CPU for every check) the extracted switches gave 23.36% at tt and 21.91% at ff_hot. ss_cold is below.
 
-The extracted switches add 130 fF of wiring to P1, 104 fF to N1 and about 70 fF each to N2S and N2C. This is gate charge that the exchange recycles, while the fixed overhead of the driver and the pulse generator stays the same, so the saving rises. Note that the deck still carries its estimated 60 fF on each gate net for the wires to the drivers, part of which the extracted switches now hold themselves.
+The extracted switches add 130 fF of wiring to P1, 104 fF to N1 and about 70 fF each to N2S and N2C. This is gate charge that the exchange recycles, while the fixed overhead of the driver and the pulse generator stays the same, so the saving rises. Note that the deck still carries its estimated 60 fF on each gate net for the wires across the switch array, which the extracted switches now hold themselves. The same tt deck run by hand without those four estimates gives 22.24% (4.465 and 3.472 pJ, 175.8 s).
 
-The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7.
+The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7. The converter's drive bench at ss_cold (`signoff sim signoff/warvolt.toml drive --corner ss_cold`) shows the same ratio:
+
+| Switches | saving_pct | slot_exchange_ratio | CPU (s) |
+|---|---|---|---|
+| Schematic | 20.49 | 0.760 | 315.7 |
+| Extracted layout | 22.80 | 0.763 | 649.7 |
+
+The extracted junction areas, summed over each switch's fingers, equal the schematic's ad, as, pd and ps exactly. With the fingers merged back into seven multi-finger devices and Magic's 66 capacitors kept, the tt deck run by hand took 77.6 s and gave 23.71%. A netlist of that form would keep the extracted wiring at the schematic's speed.
 
 ## Drive core at ss_cold
 
@@ -49,6 +56,7 @@ With the extracted switches, `signoff run signoff/warvolt_core.toml` gets no val
 | The 70 fF between VIN and C1T left out | 22.29 | 207 |
 | Every extracted capacitor on VIN left out | 22.02 | 202 |
 | Every extracted capacitor left out | 18.10 | 212 |
+| Fingers merged into seven devices, capacitors kept | stops at 2.01 us | |
 
 The trigger is the coupling between S1's two straps, which run 0.4 um apart on three layers along the row. It is a real capacitance across S1, so it stays in the layout. The run needs the tighter reltol, which the kit's MOS models often need in this project, at twice the CPU time.
 
