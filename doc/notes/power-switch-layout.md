@@ -57,6 +57,7 @@ With the extracted switches, `signoff run signoff/warvolt_core.toml` gets no val
 | Every extracted capacitor on VIN left out | 22.02 | 202 |
 | Every extracted capacitor left out | 18.10 | 212 |
 | Fingers merged into seven devices, capacitors kept | stops at 2.01 us | |
+| Fingers merged, capacitors kept, reltol=1e-4 | 22.82 | 190 |
 
 The trigger is the coupling between S1's two straps, which run 0.4 um apart on three layers along the row. It is a real capacitance across S1, so it stays in the layout. The run needs the tighter reltol, which the kit's MOS models often need in this project, at twice the CPU time.
 
