@@ -4,7 +4,7 @@ cap_cmim models no plate parasitics, so the power stage's netlist carries estima
 
 ## Unit
 
-layout/warvolt_mim_unit.tcl draws one 30 x 30 um cap_cmim from the kit's generator (C = 1350 fF at 1.5 fF/um2). The unit also carries its share of the column straps that join it to its neighbours in a flying capacitor: a 1.64 um TopMetal1 strap over the top plate and a 1 um Metal5 tab between bottom plates, both over the full 31.8 um tile pitch. Nothing is drawn under the Metal5 plate, as in the arrays. Magic's DRC reports no error.
+layout/warvolt_mim_unit.tcl draws one 30 x 30 um cap_cmim from the kit's generator (C = 1350 fF at 1.5 fF/um2). The unit also carries its share of the column straps that join it to its neighbours in a flying capacitor: a 1.64 um TopMetal1 strap over the top plate and a 1 um Metal5 tab between bottom plates, both over the full 31.8 um tile pitch. Nothing is drawn under the Metal5 plate, as in the arrays. Magic's DRC reports no error, and neither does the kit's KLayout deck (ihp-sg13g2.drc with its MIM and BEOL rules, run by hand on one thread, 5.2 s of CPU).
 
 `make mim_unit` extracts the unit alone and in a 3 x 3 tile at the array pitch (31.8 um both ways), and prints each plate's capacitance to the substrate. The middle column of the tile is the nearest to a unit inside a flying capacitor, whose 148 units sit mostly away from the array's edge.
 
