@@ -116,18 +116,18 @@ proc line {net y1 y2 xstart} {
         [expr {$t2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
-# Source and drain straps are doubled on Metal4 over the fingers and on
-# Metal5 all the way to the trunk, which cuts their resistance to a third
-# over the fingers and to a half beyond them.
+# Source and drain straps also run on Metal4 over the fingers and on Metal5
+# up to the trunk, which cuts their resistance to a third over the fingers
+# and to a half beyond them.
 proc strap {net y1 y2 xstart} {
     global trunk
     line $net $y1 $y2 $xstart
     lassign [dict get $trunk $net] t1 t2
-    set inner [list [expr {$xstart + 0.05}] [expr {$y1 + 0.05}] \
+    set cuts [list [expr {$xstart + 0.05}] [expr {$y1 + 0.05}] \
         -0.05 [expr {$y2 - 0.05}]]
     rect m4 $xstart $y1 0.0 $y2
-    rect via3 {*}$inner
-    rect via4 {*}$inner
+    rect via3 {*}$cuts
+    rect via4 {*}$cuts
     rect m5 $xstart $y1 $t2 $y2
     rect via4 [expr {$t1 + 0.05}] [expr {$y1 + 0.05}] \
         [expr {$t2 - 0.05}] [expr {$y2 - 0.05}]

@@ -8,7 +8,7 @@ The seven power switches are drawn by layout/warvolt_switches.tcl in Magic from 
 - Each row has its own guard ring: substrate ties around every NMOS and an n-well tie ring around each PMOS, tied to VMAX for S1 and to C2T for S2. Rows on different wells are 2 um apart, the NMOS rows 1 um.
 - The outer diffusion strips of every row carry the schematic's source, so the drawn junctions follow the schematic's ad and as.
 - The rows are right-aligned, with one vertical Metal4 trunk per port to their right (2 um wide for the source and drain nets, 1 um for the gates and VMAX). Every port is labelled on its trunk in the top cell.
-- Each row sends four Metal3 lines to the trunks: the gate from the generator's top gate rail, the outer strips from the upper half of the fingers, the inner strips from the lower half, and the guard ring from a via column on its right side. The source and drain lines are 1.5 and 1.6 um wide, doubled on Metal4 over the fingers and on Metal5 up to the trunk.
+- Each row sends four Metal3 lines to the trunks: the gate from the generator's top gate rail, the outer strips from the upper half of the fingers, the inner strips from the lower half, and the guard ring from a via column on its right side. The source and drain lines are 1.5 and 1.6 um wide and also run on Metal4 over the fingers and on Metal5 up to the trunk.
 
 ## Checks
 
