@@ -1,6 +1,6 @@
 # Power stage: drawn switches
 
-The seven power switches are drawn by layout/warvolt_switches.tcl in Magic from the kit's sg13_lv_nmos and sg13_lv_pmos generators. `make layout` builds build/layout/warvolt_switches.gds, and both configurations simulate the netlist that sign-off extracts from it. doc/warvolt_switches.png shows the layout (`make picture`).
+The seven power switches are drawn by layout/warvolt_switches.tcl in Magic from the kit's sg13_lv_nmos and sg13_lv_pmos generators. `make layout` builds build/layout/warvolt_switches.gds, and the core configuration simulates the netlist that sign-off extracts from it. The converter configuration keeps the switches' schematic for now (see below). doc/warvolt_switches.png shows the layout (`make picture`).
 
 ## Floor plan
 
@@ -36,14 +36,22 @@ In the whole configuration run (`signoff run signoff/warvolt_core.toml -j 2`, 44
 
 The extracted switches add 130 fF of wiring to P1, 104 fF to N1 and about 70 fF each to N2S and N2C. This is gate charge that the exchange recycles, while the fixed overhead of the driver and the pulse generator stays the same, so the saving rises. Note that the deck still carries its estimated 60 fF on each gate net for the wires across the switch array, which the extracted switches now hold themselves. The same tt deck run by hand without those four estimates gives 22.24% (4.465 and 3.472 pJ, 175.8 s).
 
-The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7. The converter's drive bench at ss_cold (`signoff sim signoff/warvolt.toml drive --corner ss_cold`) shows the same ratio:
-
-| Switches | saving_pct | slot_exchange_ratio | CPU (s) |
-|---|---|---|---|
-| Schematic | 20.49 | 0.760 | 315.7 |
-| Extracted layout | 22.80 | 0.763 | 649.7 |
+The run takes twice the CPU time because every finger is its own PSP instance in the extracted netlist: 376 devices where the schematic has 7.
 
 The extracted junction areas, summed over each switch's fingers, equal the schematic's ad, as, pd and ps exactly. With the fingers merged back into seven multi-finger devices and Magic's 66 capacitors kept, the tt deck run by hand took 77.6 s and gave 23.71%. A netlist of that form would keep the extracted wiring at the schematic's speed.
+
+## Converter runs
+
+We ran two converter benches at ss_cold with the layout key set in the converter configuration as well (`signoff sim signoff/warvolt.toml BENCH --corner ss_cold`), and from a copy of it without the key:
+
+| Bench | Switches | Result | CPU (s) |
+|---|---|---|---|
+| drive | Schematic | saving_pct 20.49, slot_exchange_ratio 0.760 | 315.7 |
+| drive | Extracted layout | saving_pct 22.80, slot_exchange_ratio 0.763 | 649.7 |
+| capability | Schematic | capability_ma 0.888, shoot_through_fc 8.5e-5 | 320.8 |
+| capability | Extracted layout | no value | 623.3 |
+
+The capability bench measures shoot-through from S3's channel current, which it probes by the schematic's instance name (xsw.xs3). The extracted netlist holds S3 as 108 unnamed fingers, so the probe, and with it every figure of the run, is lost. The converter configuration therefore keeps the schematic until that bench measures shoot-through without naming a device inside the switches. Every converter run would also take about twice the CPU time with the fingers extracted one by one.
 
 ## Drive core at ss_cold
 
