@@ -8,15 +8,67 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic typical unit test clean crossings timestep-case
+.PHONY: all logic layout extracted mim_unit picture typical unit test clean crossings timestep-case
 
-all: logic
+all: logic layout
 
 logic: $(VVP)
 
 $(VVP): rtl/warvolt_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Magic runs each script in batch from the project root. A Tcl error leaves
+# Magic reading its input, so stdin is closed to end the run.
+MAGIC := magic -dnull -noconsole \
+	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SWITCHES := $(BUILD)/layout/warvolt_switches.gds
+MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
+MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
+
+layout: $(SWITCHES) $(MIM_UNIT)
+
+# The simulated switches: Magic's extraction with its fingers merged back
+# into the schematic's seven devices, every extracted capacitor kept
+SWITCHES_NETLIST := $(BUILD)/layout/warvolt_switches.spice
+
+extracted: $(SWITCHES_NETLIST)
+
+# signoff extract reads the configuration, which names this file as the
+# switches' netlist, so it runs on a copy without that line.
+$(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switches.spice
+	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract.toml
+	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_switches
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_switches.spice $@ spice/warvolt_switches.spice
+
+$(SWITCHES): layout/warvolt_switches.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(MIM_UNIT): layout/warvolt_mim_unit.tcl
+	rm -rf $(dir $@)
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+# Plate-to-substrate capacitance of one MIM unit, extracted by Magic
+mim_unit: $(MIM_UNIT)
+	$(MAGIC) scripts/mim_unit_parasitics.tcl </dev/null >$(MIM_LOG) 2>&1 \
+	    || { cat $(MIM_LOG); exit 1; }
+	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
+	@sed -n '/^Plate to substrate/,/^C of one unit/p' $(MIM_LOG)
+
+# Picture of the switch layout for the documents, drawn by KLayout in batch
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+picture: $(SWITCHES)
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	view = lay.LayoutView(); view.load_layout("$<"); \
+	view.load_layer_props("$(LAYER_PROPERTIES)"); \
+	view.max_hier(); view.zoom_fit(); \
+	view.save_image("doc/warvolt_switches.png", 1000, 620)'
 
 clean:
 	rm -rf $(BUILD)
@@ -29,7 +81,7 @@ unit:
 	tclsh tests/packet_window_test.tcl
 
 # Everything CI runs: unit tests, then every configuration whole
-test: logic unit
+test: logic unit layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -6,6 +6,11 @@ Warvolt driver core in TM_DRV conditions, classic against exchange
 .include spice/warvolt_power.spice
 .param vdd=1.2 vddd=1.2
 
+* The saving is a difference of two energy integrals. At reltol=1e-3 it moved
+* by up to 2 points at ss_cold, and the extracted coupling across S1 stopped
+* the run there with "timestep too small", so this deck runs tighter.
+.options reltol=1e-4
+
 * SUPPLIES
 * The part powers up from VIN, and the tester pulls VIN to 0 V before the
 * drivers start, as in TM_DRV.
@@ -39,11 +44,7 @@ xc1 c1t c1b warvolt_flycap
 xc2 c2t c2b warvolt_flycap
 cload vout 0 2n
 
-* ESTIMATED WIRE LOADS, as in the top level, until the core is drawn
-cw_p1 p1 0 60f
-cw_n1 n1 0 60f
-cw_n2s n2s 0 60f
-cw_n2c n2c 0 60f
+* ESTIMATED WIRE LOADS between the pulse generator and the drivers, as in the top level
 cw_phd phd 0 10f
 cw_slot1 slot1 0 10f
 cw_slot2 slot2 0 10f

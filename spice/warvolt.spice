@@ -33,11 +33,7 @@ xpower VIN VOUT VSS vmax p1 n1 n2s n2c warvolt_power
 xcmp VDDD VSS clk_b cmp_en VREF VOUT cmp warvolt_comp
 
 * ESTIMATED WIRE LOADS
-* Gate nets run about 300 um across the switch array.
-cw_p1 p1 VSS 60f
-cw_n1 n1 VSS 60f
-cw_n2s n2s VSS 60f
-cw_n2c n2c VSS 60f
+* The gate wiring across the switch array comes with the extracted switches.
 cw_phd phd VSS 10f
 cw_slot1 slot1 VSS 10f
 cw_slot2 slot2 VSS 10f

@@ -8,12 +8,13 @@ xc1 C1T C1B warvolt_flycap
 xc2 C2T C2B warvolt_flycap
 
 * PLATE PARASITICS
-* cap_cmim models none, so these are estimates from the layer stack: 0.5% of C
-* from each Metal5 bottom plate to the substrate and 0.1% from each top plate.
+* cap_cmim models none. An extracted MIM unit inside a 3 x 3 tile puts 0.57
+* to 0.61% of C from the Metal5 bottom plate to the substrate and 0.08 to
+* 0.13% from the top plate, so 0.6% and 0.1% are used.
 cp_c1t C1T VSS {0.2p*cap_cpara}
-cp_c1b C1B VSS {1p*cap_cpara}
+cp_c1b C1B VSS {1.2p*cap_cpara}
 cp_c2t C2T VSS {0.2p*cap_cpara}
-cp_c2b C2B VSS {1p*cap_cpara}
+cp_c2b C2B VSS {1.2p*cap_cpara}
 
 * ESTIMATED WIRE LOADS
 * About 300 um of 10 um wide Metal5 from the switches to each capacitor array
