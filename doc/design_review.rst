@@ -244,3 +244,93 @@ signoff/pending with its figure.
      - high
      - Open, with D3.
      - Row bias_loop_stability.
+
+Review of the proposed third slot
+---------------------------------
+
+With two slots an edge the drivers reach a 40% gate share, and N2C, driven
+classically on both edges, recovers none of its charge. The proposed change
+adds a third slot on the falling edge, in which an NMOS X3 joins N1 (left
+near 0.55 V after slot 2) to N2C before the finish. A scratch run at tt with
+ideal controls raised the drivers' own saving from 29.7% to 34.0%. One
+reviewer read only the specification, the architecture and the change, and
+worked by hand calculation, with no simulation. The change is not built. Its
+findings, F1 to F9, are the conditions for building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+   * - F1
+     - The slots fire on both PH edges. If X3 conducted on the rising
+       edge, N1 and N2C would meet at 0.4 to 0.6 V, above both thresholds,
+       and S3 with S7 would short VOUT to VSS.
+     - high
+     - X3's driver input enabled only in slot 3 of the falling edge, with
+       EN high, the bias started and TM_CLASSIC low.
+     - Regulation at tt and ff_hot with X3's gate watched on every rising
+       edge; startup; bias_start.
+   * - F2
+     - In normal operation N1 may meet N2C near 0.13 V, within a detector
+       offset of the 0.1 V trip. If the N1 detector fires while X3 is on,
+       N2C's pull-up drags N1 up through X3 and S3 conducts with S7.
+     - high
+     - N2C's pull-up released only once X3 is sensed off and N1 is below
+       its trip; N1's pull-down only after X3 is off.
+     - Regulation at ss_cold and ff_hot with detector mismatch samples.
+   * - F3
+     - The projected gain mixes two energy bases, and X3's gate and driver
+       (0.06 to 0.09 pJ) are undercounted. Recomputed, the change alone
+       gives about 24.5 to 27% on the converter at tt, short of 28%.
+     - high
+     - One table of absolute energies per block and mode from one run; X3
+       inside the exchange-only budget; the slot adopted only together
+       with the overhead cuts of the drive budget.
+     - drive at every corner; drive_core extracted at every corner.
+   * - F4
+     - With slots of 3.1, 1.0, 0.2 and 0.8 ns and the finish, the falling
+       edge would take about 6.4 to 7.1 ns at ss_cold against 5 ns.
+     - medium
+     - Slot 3 sized to what X3 needs (0.3 to 0.4 ns), N2S driven high at
+       the start of slot 3, the edge's end defined, X1's slot reworked.
+     - Pulse bench at ss_cold with an edge-time row; capability.
+   * - F5
+     - The meeting levels were measured in TM_DRV with VIN at 0 V. In
+       regulation S1 is inverted from VIN and N1 meets N2C lower, so the
+       third slot may save little in normal operation.
+     - medium
+     - Regulation at 100 uW with TM_CLASSIC set and cleared; the slot kept
+       only if it gains there.
+     - Pairs of regulation runs at three corners.
+   * - F6
+     - The change does not say that X3 stays open in TM_CLASSIC; its gate
+       energy would then inflate the measured saving by about a point.
+     - medium
+     - X3's driver input gated by TM_CLASSIC, as for X1 and X2.
+     - Classic half of the drive bench.
+   * - F7
+     - The source of the slot-3 signal is undefined; a third tap costs
+       common energy and tracks X1 rather than X3.
+     - medium
+     - One source chosen, its width and gap stated at every corner, and a
+       slot-3 margin row.
+     - Pulse bench with mismatch at ss_cold and ff_hot.
+   * - F8
+     - At ff_hot in TM_DRV the nets meet near 0.38 V, at both thresholds.
+       This is harmless with VIN at 0 V, but the safety argument should
+       rest on C2B's level, and at start-up S3 and S6 can conduct weakly.
+     - low
+     - The argument restated on C2B; the S3, S6 and S7 current in slot 3
+       recorded against a project limit.
+     - Regulation and startup at ff_hot.
+   * - F9
+     - The budget line for X1 and X2, the classic baseline (X3's junctions
+       on N1 and N2C) and the model's gate charges would go stale.
+     - low
+     - Budget, baseline and model parameters updated with X3.
+     - drive_core; the model bench.
