@@ -31,8 +31,10 @@ xsel_i3n sel_g2 sel_g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 * switches carry the P1 pull-up charge, under 1 pC an edge
 xsel_vin VMAX sel_g1 VIN VMAX sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xsel_vddd VMAX sel_g2 VDDD_SEL VMAX sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* reservoir, 15 pF of inverted gate against about 0.8 pF on P1
-xsel_cap VSS VMAX VSS VSS sg13_lv_nmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* reservoir, 15 pF of inverted gate against about 0.8 pF on P1. A PMOS with
+* its gate on VSS leaks a tenth of the gate current of an NMOS with its gate
+* on VMAX (0.44 against 4.3 uA at ff_hot).
+xsel_cap VMAX VSS VMAX VMAX sg13_lv_pmos w=100u l=10u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
 * ENABLES
 * DRV_EN and CS_EN are static while the phases run.
