@@ -8,6 +8,17 @@ Warvolt gate-drive energy in TM_DRV, classic against exchange
 .param vdd=1.2 vddd=1.2 vref_level=0.32
 .csparam vddd_v={vddd}
 
+* LOGIC ENERGY ESTIMATE
+* The logic draws nothing in d_cosim, while the tester reads all VDDD
+* current. In TM_DRV the phase flop toggles on every clock and the clock-gate
+* latch sees every clock. From sg13g2_stdcell_typ_1p20V_25C at 0.1 ns slew,
+* a phase cycle (two clocks) holds: sg13g2_dfrbpq_1 Q rise 25.1 fJ and
+* Q fall 26.1 fJ, its clock falling with D against Q 35.1 fJ and 20.3 fJ;
+* sg13g2_dllrq_1 GATE_N falling 15.2 fJ twice; and 5 fF of load on Q
+* charged once (7.2 fJ). That is 144 fJ at 1.2 V, scaled with VDDD squared.
+.param e_logic={144f*(vddd/1.2)**2}
+.csparam e_logic={e_logic}
+
 * TESTER SET-UP
 * The part powers up from VIN, and the tester pulls VIN to 0 V before the
 * start-up hold ends, so the phases run with VIN held at 0 V. TM_CLASSIC is
@@ -32,9 +43,9 @@ tran 1n 3.85u
 let p_ddd = -v(vddd)*i(vvddd)
 meas tran e_classic integ p_ddd from=2.8u to=3.2u
 meas tran e_exchange integ p_ddd from=3.4u to=3.8u
-let e_classic_pj = e_classic/10*1e12
-let e_exchange_pj = e_exchange/10*1e12
-let saving_pct = 100*(1 - e_exchange/e_classic)
+let e_classic_pj = (e_classic/10 + e_logic)*1e12
+let e_exchange_pj = (e_exchange/10 + e_logic)*1e12
+let saving_pct = 100*(1 - e_exchange_pj/e_classic_pj)
 
 * X1 EXCHANGE AGAINST ITS SLOT
 * On the falling edge X1 joins N1 (at VDDD) and P1 (at 0 V); the exchange
