@@ -28,7 +28,6 @@ rvddd vddd_s vddd 0.5
 vm_dec vddd vddd_dec 0
 vm_fin vddd vddd_fin 0
 vm_det vddd vddd_det 0
-vm_ls vddd vddd_ls 0
 vm_ex vddd vddd_ex 0
 vm_sel vddd vddd_sel 0
 vm_vfin vmax vmax_fin 0
@@ -55,7 +54,7 @@ vcs cs_s 0 pwl(0 {vddd} 110n {vddd} 110.1n 0)
 rcs cs_s cs_en 50
 
 * DRIVER BY PARTS
-xdrv vddd_dec vddd_fin vddd_det vddd_ls vddd_ex vddd_sel vmax vmax_fin vmax_ls vmax_ex 0 vin
+xdrv vddd_dec vddd_fin vddd_det vddd_ex vddd_sel vmax vmax_fin vmax_ls vmax_ex 0 vin
 + phd slot1 slot2 drv_en cs_en p1 n1 n2s n2c warvolt_driver_parts
 
 * GATE NET METERS
@@ -79,7 +78,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vddd) v(vmax) v(phd) v(slot1) v(slot2) i(vvddd)
-+ i(vm_dec) i(vm_fin) i(vm_det) i(vm_ls) i(vm_ex) i(vm_sel)
++ i(vm_dec) i(vm_fin) i(vm_det) i(vm_ex) i(vm_sel)
 + i(vm_vfin) i(vm_vls) i(vm_vex) i(vm_well)
 + v(p1) v(n1) v(n2s) v(n2c) i(vm_p1) i(vm_n1) i(vm_n2s) i(vm_n2c)
 + v(xdrv.p1_pu_b) v(xdrv.n1_pu_b) v(xdrv.n2s_pu_b) v(xdrv.n2c_pu_b)
@@ -91,7 +90,7 @@ let p_total = -v(vddd)*i(vvddd)
 let p_dec = v(vddd)*i(vm_dec)
 let p_fin = v(vddd)*(i(vm_fin) + i(vm_vfin))
 let p_det = v(vddd)*i(vm_det)
-let p_ls = v(vddd)*(i(vm_ls) + i(vm_vls))
+let p_ls = v(vddd)*i(vm_vls)
 let p_ex = v(vddd)*(i(vm_ex) + i(vm_vex))
 let p_well = v(vddd)*i(vm_well)
 let p_sel = v(vddd)*(i(vm_sel) - i(vm_vfin) - i(vm_vls) - i(vm_vex) - i(vm_well))

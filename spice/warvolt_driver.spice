@@ -1,13 +1,12 @@
 .subckt warvolt_driver VDDD VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C
 * Every part runs from VDDD or VMAX. The parts have their own supply pins
 * only so that a testbench can meter each one.
-xparts VDDD VDDD VDDD VDDD VDDD VDDD VMAX VMAX VMAX VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN
+xparts VDDD VDDD VDDD VDDD VDDD VMAX VMAX VMAX VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN
 + P1 N1 N2S N2C warvolt_driver_parts
 .ends warvolt_driver
 
-.subckt warvolt_driver_parts VDDD_DEC VDDD_FIN VDDD_DET VDDD_LS VDDD_EX VDDD_SEL VMAX VMAX_FIN VMAX_LS
-+ VMAX_EX
-+ VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C
+.subckt warvolt_driver_parts VDDD_DEC VDDD_FIN VDDD_DET VDDD_EX VDDD_SEL VMAX VMAX_FIN VMAX_LS
++ VMAX_EX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C
 
 * VMAX SELECTOR
 * An NMOS pair compares VIN with VDDD, so VMAX follows the higher supply
