@@ -66,18 +66,18 @@ xp1dp p1_pd n1_pu_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad
 xp1dn p1_pd n1_pu_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * N2S pull-up in idle 2; the same node holds N2C low outside idle 2
-xn2sup1 n2s_pu_b DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2sup2 n2s_pu_b ph_n VDDD_DEC VDDD_DEC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2sup3 n2s_pu_b idle VDDD_DEC VDDD_DEC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2sun1 n2s_pu_b DRV_EN xn2su_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2sun2 xn2su_1 ph_n xn2su_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2sun3 xn2su_2 idle VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2sup1 n2s_pu_b DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2sup2 n2s_pu_b ph_n VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2sup3 n2s_pu_b idle VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2sun1 n2s_pu_b DRV_EN xn2su_1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2sun2 xn2su_1 ph_n xn2su_2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2sun3 xn2su_2 idle VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * N1 pull-down: idle 2 when exchanging, from the falling edge when classic
-xn1dbp1 n1_pd_b_1 en_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn1dbp2 n1_pd_b ph_n n1_pd_b_1 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn1dbp3 n1_pd_b_2 ex_b n1_pd_b_1 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn1dbp4 n1_pd_b idle n1_pd_b_2 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn1dbp1 n1_pd_b_1 en_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xn1dbp2 n1_pd_b ph_n n1_pd_b_1 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xn1dbp3 n1_pd_b_2 ex_b n1_pd_b_1 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xn1dbp4 n1_pd_b idle n1_pd_b_2 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xn1dbn1 n1_pd_b en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn1dbn2 n1_pd_b ph_n n1_pd_b_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn1dbn3 n1_pd_b_3 ex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -96,12 +96,12 @@ xgate_bn1 gate_b SLOT2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 xgate_bn2 gate_b ex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgatep gate gate_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xgaten gate gate_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhbp1 h_b_1 PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xhbp2 h_b gate_b h_b_1 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhbp1 h_b_1 PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xhbp2 h_b gate_b h_b_1 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xhbp3 h_b DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds h low while the drivers are off
-xhbn1 h_b gate h_b_2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xhbn2 h_b_2 PHD h_b_3 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xhbn3 h_b_3 DRV_EN VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xhbn1 h_b gate h_b_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhbn2 h_b_2 PHD h_b_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhbn3 h_b_3 DRV_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhkp1 h_b_4 h VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhkp2 h_b gate h_b_4 VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhkn1 h_b gate_b h_b_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -125,50 +125,50 @@ xls1on p1_pu_b ls1_a VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 * EXCHANGE SWITCH DRIVE
 * X1 in slot 1 of the falling edge and slot 2 of the rising edge, shifted
 * to VMAX. Only its PMOS half is switched (see the exchange switches).
-xx1bp1 x1_b_1 ph_n VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bp2 x1_b_1 SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bp3 x1_b PHD x1_b_1 VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bp4 x1_b SLOT2 x1_b_1 VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xx1bp1 x1_b_1 ph_n VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx1bp2 x1_b_1 SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx1bp3 x1_b PHD x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx1bp4 x1_b SLOT2 x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp5 x1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xx1bn1 x1_b_2 ex VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bn2 x1_b_3 ph_n x1_b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bn3 x1_b SLOT1 x1_b_3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bn4 x1_b_4 PHD x1_b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx1bn5 x1_b SLOT2 x1_b_4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xx1bn1 x1_b_2 ex VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn2 x1_b_3 ph_n x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn3 x1_b SLOT1 x1_b_3 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn4 x1_b_4 PHD x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn5 x1_b SLOT2 x1_b_4 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xx1ip x1 x1_b VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1in x1 x1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xls2na ls2_a x1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xls2nb ls2_b x1_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xls2na ls2_a x1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xls2nb ls2_b x1_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xls2pa ls2_a ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xls2pb ls2_b ls2_a VMAX_EX VMAX_EX sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xls2op x1p_b ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xls2on x1p_b ls2_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xls2op x1p_b ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xls2on x1p_b ls2_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * X2 in slot 1 of the rising edge once N2C is low, and in slot 2 of the
 * falling edge
-xr1bp1 r1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr1bp2 r1_b PHD VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr1bp3 r1_b SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr1bn1 r1_b ex xr1b_1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr1bn2 xr1b_1 PHD xr1b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xr1bn3 xr1b_2 SLOT1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bp1 x2_on_b_1 x2_arm VDDD_EX VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bp2 x2_on_b ex x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bp3 x2_on_b ph_n x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bp4 x2_on_b SLOT2 x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xr1bp1 r1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1bp2 r1_b PHD VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1bp3 r1_b SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1bn1 r1_b ex xr1b_1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1bn2 xr1b_1 PHD xr1b_2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1bn3 xr1b_2 SLOT1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx2bp1 x2_on_b_1 x2_arm VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx2bp2 x2_on_b ex x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx2bp3 x2_on_b ph_n x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xx2bp4 x2_on_b SLOT2 x2_on_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx2bn1 x2_on_b x2_arm VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xx2bn2 x2_on_b ex x2_on_b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bn3 x2_on_b_2 ph_n x2_on_b_3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2bn4 x2_on_b_3 SLOT2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xx2dp x2_on x2_on_b VDDD_EX VDDD_EX sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xx2dn x2_on x2_on_b VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xx2bn2 x2_on_b ex x2_on_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx2bn3 x2_on_b_2 ph_n x2_on_b_3 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx2bn4 x2_on_b_3 SLOT2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx2dp x2_on x2_on_b VDDD_EX VDDD_EX sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xx2dn x2_on x2_on_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * GUARD DETECTORS
 * Skewed NOR gates, enabled only while their answer is needed, so they
 * draw no static current. The wide NMOS on the watched net pulls each
 * trip point well below mid-rail.
 * x2_arm rises in slot 1 of the rising edge once N2C is below S7's threshold
-xdn2p1 xdn2_1 r1_b VDDD_DET VDDD_DET sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdn2p2 x2_arm N2C xdn2_1 VDDD_DET sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn2p1 xdn2_1 r1_b VDDD_DET VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn2p2 x2_arm N2C xdn2_1 VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2n1 x2_arm N2C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xdn2n2 x2_arm r1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * n2c_arm rises in idle 2 once N1 has left S3's conduction; the long PMOS
