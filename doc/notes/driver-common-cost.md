@@ -21,16 +21,16 @@ The driver now has 141 device instances, none of them standard cells.
 
 driver_energy bench, schematic, ideal slots of 3.1 and 1.0 ns, final sizes:
 
-| Part (pJ a cycle) | tt classic | tt exchange | ss_cold classic | ss_cold exchange |
-|---|---|---|---|---|
-| Decode and pre-drivers | 0.156 | 0.171 | 0.118 | 0.130 |
-| Level shifter (P1) | 0.036 | 0.034 | 0.029 | 0.028 |
-| Detectors | 0.033 | 0.054 | 0.023 | 0.040 |
-| VMAX selector | 0.060 | 0.061 | 0.044 | 0.044 |
-| All of the above | 0.284 | 0.320 | 0.213 | 0.241 |
+| Part (pJ a cycle) | tt classic | tt exchange | ss_cold classic | ss_cold exchange | ff_hot classic | ff_hot exchange |
+|---|---|---|---|---|---|---|
+| Decode and pre-drivers | 0.146 | 0.161 | 0.111 | 0.122 | 0.199 | 0.219 |
+| Level shifter (P1) | 0.036 | 0.034 | 0.030 | 0.028 | 0.046 | 0.043 |
+| Detectors | 0.033 | 0.049 | 0.023 | 0.036 | 0.058 | 0.080 |
+| VMAX selector | 0.061 | 0.060 | 0.043 | 0.044 | 0.100 | 0.096 |
+| All of the above | 0.276 | 0.305 | 0.207 | 0.230 | 0.402 | 0.438 |
 
-The budget of 0.30 pJ at tt is met classic and missed by 0.020 pJ exchanging, mostly because the N2C detector draws crossover current and the latch gate switches only when exchanging.
+At tt the budget of 0.30 pJ is met classic and missed by 0.005 pJ exchanging, because the N2C detector draws crossover current and the latch gate switches only when exchanging. At ff_hot they cost 0.40 pJ classic, a fifth more than the rise of VDDD squared alone would give, part of it the selector's leakage.
 
 The selector's figure is almost all static: the two long sinks of its comparator draw about 1.2 uA at tt, and the reservoir's gate current is in its own note. A 5 pF reservoir and sinks of four long devices in series brought it to 0.022 pJ at tt. With both changes the drive_core bench stopped with "timestep too small" at node vin at 2.06 us at ss_cold, and VMAX sagged to 0.58 V for 200 ns after VIN was pulled to 0 V, because the weak sinks slowed the selector. With the 5 pF reservoir alone drive_core stopped the same way at 0.39 us at tt. The reservoir therefore keeps its 15 pF and the sinks are unchanged.
 
-Finish edges, classic cycle at tt, from the slot edge that starts the pull-up to 90% of VDDD: P1 1.00 ns, N1 1.62 ns, N2S 1.35 ns and N2C 2.22 ns (N2C waits for its guard). At ss_cold they are 1.41, 2.05, 1.75 and 3.05 ns.
+Finish edges, classic cycle at tt, from the slot edge that starts the pull-up to 90% of VDDD: P1 1.03 ns, N1 1.61 ns, N2S 1.36 ns and N2C 2.22 ns (N2C waits for its guard). At ss_cold they are 1.45, 2.03, 1.77 and 3.06 ns, and at ff_hot 0.78, 1.27, 1.07 and 1.78 ns.

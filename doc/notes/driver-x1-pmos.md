@@ -16,8 +16,8 @@ X1 is its PMOS half alone, switched in both X1 slots (slot 1 of the falling edge
 |---|---|---|---|
 | 16 um | 1.72 ns | | |
 | 12 um | 2.02 ns | 1.34 ns | 0.242 pJ (X2 12 um) |
-| 10 um | 2.13 to 2.25 ns | 1.43 ns | 0.213 pJ (X2 8 um) |
+| 10 um | 2.13 to 2.25 ns | 1.43 ns | 0.213 pJ (X2 8 um), 0.185 pJ with minimum-size drive logic |
 
-All from the driver_energy bench on the schematic with ideal slots of 3.1 ns (X1) and 1.0 ns (X2). The 10 um device is used. The exchange drive (X1, X2, their decode and X1's level shifter) is 0.213 pJ a cycle at tt and 0.171 pJ at ss_cold, against 0.20 pJ budgeted at tt.
+All from the driver_energy bench on the schematic with ideal slots of 3.1 ns (X1) and 1.0 ns (X2). The 10 um device is used. With its decode gates at minimum size and smaller inverters for X1 and X2, the exchange drive (X1, X2, their decode and X1's level shifter) is 0.185 pJ a cycle at tt and 0.148 pJ at ss_cold, within the 0.20 pJ budgeted at tt.
 
 The slot bias replica in the pulse generator copies X1's NMOS half, which X1 no longer has. A replica of the PMOS half, with its source at mid-rail, is what now tracks the exchange.

@@ -12,7 +12,7 @@ N2C's pull-down was reached through four standard-cell stages and was 3 um wide,
 
 - An 8 um NMOS gated by PHD itself pulls N2C down with no gate delay. PHD is high only from the rising edge to the falling edge, where N2C is low anyway.
 - PHD also discharges the arm node of N2C's pull-up and the pull-up's NAND sees ph_n, so the pull-up no longer fights the pull-down.
-- The guard is a skewed NOR on N2C (4 um NMOS against two 2 um PMOS in series), enabled by slot 1 of the rising edge, followed by one complex gate and X2's inverter.
+- The guard is a skewed NOR on N2C (4 um NMOS against two 1 um PMOS in series), enabled by slot 1 of the rising edge, followed by one complex gate and X2's inverter.
 
 ## Figures
 
@@ -20,10 +20,10 @@ driver_energy bench, schematic, ideal X2 slot of 1.0 ns:
 
 | | tt | ss_cold |
 |---|---|---|
-| N2C below 0.1 VDDD after the slot starts | 0.25 ns | 0.3 ns |
+| N2C below 0.1 VDDD after the slot starts | about 0.3 ns | about 0.3 ns |
 | X2's gate up after the slot starts | about 0.45 ns | about 0.45 ns |
-| N1 / N2S at the end of slot 1 | 0.56 / 0.65 V | 0.41 / 0.72 V |
-| Slot start to N2S - N1 below 0.1 VDDD | 0.90 ns | 1.58 ns |
+| N1 / N2S at the end of slot 1 | 0.55 / 0.65 V | 0.40 / 0.73 V |
+| Slot start to N2S - N1 below 0.1 VDDD | 0.93 ns | 1.62 ns |
 
 X2 now works inside its slot, but at ss_cold it still loses almost half of it, so the row's aim (joined within about 0.8 ns) is missed there. The driver sees no edge before PHD, so N2C cannot fall before the slot starts. Either slot 1 of the rising edge must start later than PHD, by about 0.4 ns at ss_cold, or the X2 slot must be wider on that edge. Both belong to the pulse generator and to the timing of its ports.
 
