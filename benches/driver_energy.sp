@@ -82,7 +82,7 @@ save v(vddd) v(vmax) v(phd) v(slot1) v(slot2) i(vvddd)
 + i(vm_vfin) i(vm_vls) i(vm_vex) i(vm_well)
 + v(p1) v(n1) v(n2s) v(n2c) i(vm_p1) i(vm_n1) i(vm_n2s) i(vm_n2c)
 + v(xdrv.p1_pu_b) v(xdrv.n1_pu_b) v(xdrv.n2s_pu_b) v(xdrv.n2c_pu_b)
-+ i(vs1r) i(vs1f) i(vs2r) i(vs2f) i(vph) v(s1_s) v(s2_s) v(ph_s)
++ i(vs1f) i(vs2f) i(vph) v(s1_s) v(s2_s) v(ph_s)
 tran 20p 180n
 
 * PART POWERS
@@ -110,7 +110,8 @@ let p_net_n1 = v(vddd)*q_n1
 let p_net_n2s = v(vddd)*q_n2s
 let p_net_n2c = v(vddd)*q_n2c
 let p_stage = p_fin - p_nets
-let p_in = -v(ph_s)*i(vph) - v(s1_s)*(i(vs1r) + i(vs1f)) - v(s2_s)*(i(vs2r) + i(vs2f))
+* The two sources of each slot are in series and carry one current.
+let p_in = -v(ph_s)*i(vph) - v(s1_s)*i(vs1f) - v(s2_s)*i(vs2f)
 
 * ONE PHASE CYCLE A MODE
 meas tran e_total_x integ p_total from=58n to=98n

@@ -11,7 +11,7 @@ xparts VDDD VDDD VDDD VDDD VDDD VMAX VMAX VMAX VMAX VSS VIN PHD SLOT1 SLOT2 DRV_
 * VMAX SELECTOR
 * An NMOS pair compares VIN with VDDD, so VMAX follows the higher supply
 * without the threshold gap of a plain cross-coupled pair. Tail current
-* comes from a long device on VDDD (well under 1 uA).
+* comes from a long device on VDDD (about 0.6 uA at tt).
 xsel_a sel_d VIN sel_t VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel_b sel_o VDDD_SEL sel_t VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel_ld sel_d sel_d VMAX VMAX sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -123,8 +123,8 @@ xls1op p1_pu_b ls1_a VMAX_LS VMAX_LS sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p 
 xls1on p1_pu_b ls1_a VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * EXCHANGE SWITCH DRIVE
-* X1 in slot 1 of the falling edge and slot 2 of the rising edge, shifted
-* to VMAX. Only its PMOS half is switched (see the exchange switches).
+* X1 is a PMOS, on in slot 1 of the falling edge and slot 2 of the rising
+* edge; its gate is shifted to VMAX
 xx1bp1 x1_b_1 ph_n VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp2 x1_b_1 SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp3 x1_b PHD x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -202,7 +202,7 @@ xn2c_pf N2C PHD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.3
 * both X1 slots, in L = 0.3 um like the slot bias replica. 10 um exchanges to
 * within 10% of VDDD in 2.2 ns at ss_cold.
 xx1_p N1 x1p_b P1 VMAX_EX sg13_lv_pmos w=10u l=0.3u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-* X2 joins N1 and N2S near 0.45 VDDD, where an NMOS conducts well
+* X2 joins N1 and N2S at 0.45 to 0.5 VDDD, where an NMOS conducts well
 xx2 N1 x2_on N2S VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 .ends warvolt_driver_parts
