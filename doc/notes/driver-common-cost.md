@@ -6,7 +6,7 @@ The drive budget allows 0.30 pJ a phase cycle for the decode, pre-drivers, level
 
 ## Cause
 
-The decode was built from about 180 standard-cell transistors, most of them in AND, OR and buffer cells whose inner nodes switch on every slot edge. The pre-drivers were buf_2 cells driving final stages sized for 0.5 ns edges. Both detectors were ratioed inverters that draw a static current whenever their net is high, and each was followed by a buffer cell.
+The decode was built from 37 standard cells (198 transistors), most of them in AND, OR and buffer cells whose inner nodes switch on every slot edge. The pre-drivers were buf_2 cells driving final stages sized for 0.5 ns edges. Both detectors were ratioed inverters that draw a static current whenever their net is high, and each was followed by a buffer cell.
 
 ## Fix
 
@@ -15,7 +15,7 @@ The decode was built from about 180 standard-cell transistors, most of them in A
 - The P1 pull-up release (h) is a latch loaded from PHD during slot 2. A gate on PHD and SLOT1 would glitch at the falling edge, where both change at once.
 - The detectors are skewed NOR gates enabled only in the slot or idle state that reads them, so they draw current only while their net crosses the trip point.
 
-The driver now has 141 device instances, none of them standard cells.
+The driver now has 140 devices (245 before), none of them in standard cells.
 
 ## Figures
 
