@@ -143,17 +143,23 @@ signoff/pending with its figure.
        pulse generator (about 1.4 pJ a cycle in both modes) and 0.35 pJ of
        exchange switches dilute a 42% share on the gates.
      - high
-     - Open. The revised drive budget (custom decode, N2C charge recovered,
-       X1 sized at ss_cold) is not built yet.
-     - Rows drive_saving in warvolt and in warvolt_core (drive_core bench,
-       20.7% at tt on the schematic); pending.
+     - Partly. The decode is custom and minimum-size (140 devices in
+       place of 245), X1 is a 10 um PMOS sized at ss_cold, and N2C is
+       pulled down from PHD. The drive bench gives 24.9 / 23.9 / 24.4% at
+       tt / ss_cold / ff_hot. A third slot that recovers N2C's charge was
+       reviewed (F1 to F9 below) and is not built.
+     - Rows drive_saving in warvolt and in warvolt_core; the
+       driver_energy bench; pending.
    * - D2
      - On the 2 to 1 edge X2 ends slot 1 with N1 at 0.31 V and N2S at
        0.92 V, because it waits about 0.55 ns for N2C to fall below S7's
        threshold.
      - high
-     - Open. N2C must fall before slot 1 begins.
-     - The per-part energy bench, not built yet; pending.
+     - Partly. An NMOS on PHD pulls N2C down with no gate delay, so X2
+       now conducts inside its slot, but at ss_cold it closes about 0.45 ns
+       into the 1.0 ns slot.
+     - driver_energy bench (slot-end levels); item driver_x2_slot in
+       signoff/pending.
    * - D3
      - The replica loop of the slot bias is a feedback amplifier whose
        stability is not shown.
@@ -223,8 +229,10 @@ signoff/pending with its figure.
      - The logic and input buffers cost about 0.10 pJ a phase cycle, not
        0.05 pJ.
      - medium
-     - Open. The drive bench does not add the logic's power yet.
-     - Item drive_logic_power in signoff/pending.
+     - Fixed. The drive bench adds 144 fJ a phase cycle for the phase flop
+       and the clock-gate latch from the typical Liberty, scaled with VDDD
+       squared.
+     - Drive bench.
    * - E3
      - The simulation budget left out the model bench, the flow, the
        faults and the extracted switch array.
