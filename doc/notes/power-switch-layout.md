@@ -88,3 +88,9 @@ The on-resistances are the switch_sweep figures at ss_cold divided by the widths
 ## What failed first
 
 The first script drew each device with its gate contact on top only and tied the guard ring through a via bar along its bottom side. With the bottom gate contact left out, the generator placed the ring too close to the open gate ends: Magic reported 686 errors, all of them pSD.i or pSD.j (gate to tap spacing, 0.3 um). Every device now has gate contacts at both ends, where the generator keeps the ring at the rule's distance, and the ring is tied through a via column on its right side. A first stack of Via3 and Via4 along the straps also lacked Metal4 around it (V4.c1) until the Metal4 strap was drawn under the vias.
+
+## What the runs simulate
+
+Every configuration now simulates the switches from build/layout/warvolt_switches.spice, which `make extracted` writes: Magic's extraction through `signoff extract`, with scripts/merge_fingers.tcl merging the fingers of each switch back into one device named as in the schematic, and every extracted capacitor kept. Benches can therefore still probe S1 and S3 by name. The 60 fF gate-net estimates are gone from the top level and the drive_core deck, because the extracted switches carry their own gate wiring.
+
+The drive and drive_core decks run at reltol=1e-4. At 1e-3 the merged netlist at ss_cold gave 20.25% where 1e-4 gave 22.82%, and the finger-by-finger netlist stopped on node vin. Solver options alone (rshunt=1e12, or a looser vntol and abstol) also let the ss_cold run finish at 1e-3, and trap integration gave 20.79%, so the saving's spread at 1e-3 is about two points there, which the tighter tolerance removes. These runs were made by hand with ngspice on the signoff deck of drive_core at ss_cold, with the earlier driver.
