@@ -1,11 +1,13 @@
 Pulse-generator bias start-up, block alone, from a VDDD ramp and from EN
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt_pulse.spice
+.include spice/warvolt_bias_amp.spice
+.include spice/warvolt_edge.spice
 
 * SUPPLY RAMP, EN TIED HIGH
 vramp vsrc 0 pwl(0 0 100n {vddd})
 rsup vsrc vdd1 10
-xdut1 vdd1 0 en1 ph1 phd1 s1a s2a warvolt_pulse
+xdut1 vdd1 0 en1 ph1 phd1 s1a s2a warvolt_edge
 ren1 vdd1 en1 100k
 vph1 phsrc1 0 0
 xph1 ph1 phsrc1 vdd1 0 sg13g2_buf_2
@@ -16,7 +18,7 @@ cl1c s2a 0 20f
 * EN STEP AFTER VDDD HAS SETTLED
 vfix vsrc2 0 pwl(0 0 100n {vddd})
 rsup2 vsrc2 vdd2 10
-xdut2 vdd2 0 en2 ph2 phd2 s1b s2b warvolt_pulse
+xdut2 vdd2 0 en2 ph2 phd2 s1b s2b warvolt_edge
 ven2 ensrc 0 pwl(0 0 500n 0 500.15n {vddd})
 ren2 ensrc en2 1k
 vph2 phsrc2 0 0
@@ -25,7 +27,7 @@ cl2a phd2 0 20f
 cl2b s1b 0 20f
 cl2c s2b 0 20f
 
-.save v(vdd1) v(en2) @n.xdut1.xmref.nsg13_lv_pmos[ids] @n.xdut2.xmref.nsg13_lv_pmos[ids] v(xdut1.kick) v(xdut2.kick)
+.save v(vdd1) v(en2) @n.xdut1.xgen.xmref.nsg13_lv_pmos[ids] @n.xdut2.xgen.xmref.nsg13_lv_pmos[ids] v(xdut1.kick) v(xdut2.kick)
 
 .control
 set num_threads=1
@@ -36,8 +38,8 @@ let kick2 = 1
 tran 1n 3000n
 
 * FINAL VALUES OVER THE LAST 200 NS
-let i1 = abs(@n.xdut1.xmref.nsg13_lv_pmos[ids])
-let i2 = abs(@n.xdut2.xmref.nsg13_lv_pmos[ids])
+let i1 = abs(@n.xdut1.xgen.xmref.nsg13_lv_pmos[ids])
+let i2 = abs(@n.xdut2.xgen.xmref.nsg13_lv_pmos[ids])
 let late = time ge 2800n
 let i1end = mean(i1*late)/mean(late)
 let i2end = mean(i2*late)/mean(late)

@@ -1,6 +1,7 @@
 Warvolt gate-drive energy in TM_DRV, classic against exchange
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
+.include spice/warvolt_edge.spice
 .include spice/warvolt_power.spice
 .include benches/converter_sources.inc
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]

@@ -1,6 +1,8 @@
 Warvolt driver core in TM_DRV conditions, classic against exchange
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt_pulse.spice
+.include spice/warvolt_bias_amp.spice
+.include spice/warvolt_edge.spice
 .include spice/warvolt_driver.spice
 .include spice/warvolt_switches.spice
 .include spice/warvolt_power.spice
@@ -29,7 +31,7 @@ rcs cs_src cs_en 50
 vph ph_src 0 pulse(0 {vddd} 2.01u 100p 100p 19.9n 40n)
 rph ph_src ph 50
 
-xpulse vddd 0 en ph phd slot1 slot2 warvolt_pulse
+xpulse vddd 0 en ph phd slot1 slot2 warvolt_edge
 xdrv vddd vmax 0 vin phd slot1 slot2 drv_en cs_en p1 n1 n2s n2c warvolt_driver
 xsw vin vout 0 vmax p1 n1 n2s n2c c1t c1b c2t c2b warvolt_switches
 

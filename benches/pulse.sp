@@ -1,6 +1,8 @@
 Edge-pulse generator slots, edge time, idle current and energy per edge
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt_pulse.spice
+.include spice/warvolt_bias_amp.spice
+.include spice/warvolt_edge.spice
 
 * SUPPLIES
 * Both supplies ramp from zero so that the run starts from a clean operating point.
@@ -12,7 +14,7 @@ vhalf half 0 {vddd/2}
 
 * DUT AND LOADS
 * Each output carries about four standard-cell inputs of the driver.
-xdut vddd 0 en ph phd slot1 slot2 warvolt_pulse
+xdut vddd 0 en ph phd slot1 slot2 warvolt_edge
 ren vddd en 100k
 cphd phd 0 20f
 cs1 slot1 0 20f

@@ -1,6 +1,7 @@
 Warvolt start-up from enable at 200 uW
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
+.include spice/warvolt_edge.spice
 .include spice/warvolt_power.spice
 .include benches/converter_sources.inc
 .include benches/converter_controls.inc

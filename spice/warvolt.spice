@@ -27,7 +27,7 @@ xbuf_cmp cmp_en cmp_en_l VDDD VSS sg13g2_buf_1
 xgate_cs cs_en tm_classic_b drv_en VDDD VSS sg13g2_nor2b_1
 
 * BLOCKS
-xpulse VDDD VSS en_b ph phd slot1 slot2 warvolt_pulse
+xpulse VDDD VSS en_b ph phd slot1 slot2 warvolt_edge
 xdrv VDDD vmax VSS VIN phd slot1 slot2 drv_en cs_en p1 n1 n2s n2c warvolt_driver
 xpower VIN VOUT VSS vmax p1 n1 n2s n2c warvolt_power
 xcmp VDDD VSS clk_b cmp_en VREF VOUT cmp warvolt_comp

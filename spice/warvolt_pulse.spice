@@ -12,7 +12,7 @@ xn6 n5 VDDD n6 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.3
 xn7 n6 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
 .ends warvolt_pulse_rep7
 
-.subckt warvolt_pulse VDDD VSS EN PH PHD SLOT1 SLOT2
+.subckt warvolt_pulse VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK
 
 * ENABLE
 xeninv ENB EN VDDD VSS sg13g2_inv_1
@@ -38,16 +38,6 @@ xrep6 R5 R6 VDDD VSS warvolt_pulse_rep7
 xrep7 R6 R7 VDDD VSS warvolt_pulse_rep7
 xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
 
-* LOOP AMPLIFIER
-* The pair steers its tail into the PB diode only while REP is below MID, so start-up cannot
-* drive REP far past mid-rail. The tail follows PB through NB, which makes the current level
-* integrate on PB. The 1 pF on PB is what damps the loop against the replica string's pole.
-xota1 PB MID TAIL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow and long to lower the loop gain
-xota2 VDDD REP TAIL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpbd PB PB VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1/8 of the reference device
-xtail TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2 Iref/8 so the pair balances at REP = MID
-xcpb VDDD PB cap_cmim w=26u l=26u $ 1 pF dominant pole
-
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
 xnbd NB NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,12 +45,11 @@ xnbd NB NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF against delay-cell kick
 
 * START-UP
-* The kick device adds tail current while NB is low. Once NB is up, its mirror holds KICK
-* at VSS, and the kick device is off.
+* KICK turns on the amplifier's kick device while NB is low. Once NB is up, its mirror holds
+* KICK at VSS, and the kick device is off.
 xsuup KICK ENB VDDD VDDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak always-on pull-up, tens of nA
 xsudn KICK NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks several times the pull-up once running
 xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick TAIL KICK VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, the pair limits what reaches PB
 
 * TAP 0
 xtap0 T0 PH VDDD VSS sg13g2_buf_1
