@@ -12,10 +12,25 @@ xn6 n5 VDDD n6 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.3
 xn7 n6 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
 .ends warvolt_pulse_rep7
 
+.subckt warvolt_pulse_xor X A B VDDD VSS
+* The kit's XOR2 at about a third of its widths, so that a tap sees little load.
+xn0 n1 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn1 n1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp0 n6 A VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp1 n1 B n6 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn4 n3 A VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xn3 X B n3 VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xn2 X n1 VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xp2 n5 A VDDD VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
+xp4 n5 B VDDD VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
+xp3 X n1 n5 VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
+.ends warvolt_pulse_xor
+
 .subckt warvolt_pulse VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK
 
 * ENABLE
-xeninv ENB EN VDDD VSS sg13g2_inv_1
+xeninvn ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xeninvp ENB EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpboff PB EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off when EN is low
 xnboff NB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off when EN is low
 
@@ -42,7 +57,14 @@ xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
 xnbd NB NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Decouple NB and PB so that the delay cells cannot kick the starving current.
-xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF against delay-cell kick
+xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF, part of the loop's current-level pole
+
+* NMOS STARVING LINE
+* A diode of narrow fingers runs denser than NB, so that the starving devices and the nodes they
+* precharge stay small.
+xmnc NC PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ Iref/2, as xmnb
+xncd NC NC VSS VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ 0.15 um fingers, as in the starving devices
+xcnc NC VSS cap_cmim w=26u l=26u $ 1 pF against delay-cell kick
 
 * START-UP
 * KICK turns on the amplifier's kick device while NB is low. Once NB is up, its mirror holds
@@ -51,32 +73,53 @@ xsuup KICK ENB VDDD VDDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=
 xsudn KICK NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks several times the pull-up once running
 xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* TAP 0
-xtap0 T0 PH VDDD VSS sg13g2_buf_1
-
 * DELAY CELL 1
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=7.2u l=0.5u ng=4 as=1.91p ad=1.37p ps=5.72u pd=1.52u $ 6x Iref
-xs1pw S1 T0 S1P VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs1nw S1 T0 S1N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1n S1N NB VSS VSS sg13_lv_nmos w=7.2u l=1u ng=4 as=1.91p ad=1.37p ps=5.72u pd=1.52u $ 12x the NB diode, about 6 uA
-xc1 S1 VSS cap_cmim w=1.45u l=1.45u $ sets slot 1 with the starving current
-xr1 T1 S1 VDDD VSS sg13g2_inv_1
+* PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot
+xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xs1n S1N NC VSS VSS sg13_lv_nmos w=3.3u l=1u ng=22 as=0.672p ad=0.627p ps=12.56u pd=11.66u $ X2 slot
+xc1 S1 VSS cap_cmim w=1.45u l=1.45u
+xr1p T1 S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DELAY CELL 2
-xs2p S2P PB VDDD VDDD sg13_lv_pmos w=7.2u l=0.5u ng=4 as=1.91p ad=1.37p ps=5.72u pd=1.52u $ 6x Iref
-xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2nw S2 T1 S2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2n S2N NB VSS VSS sg13_lv_nmos w=7.2u l=1u ng=4 as=1.91p ad=1.37p ps=5.72u pd=1.52u $ 12x the NB diode, about 6 uA
-xc2 S2 VSS cap_cmim w=1.8u l=1.8u $ evens slot 2 with slot 1, cell 2 runs about 20% faster at equal size
-xr2 T2 S2 VDDD VSS sg13g2_inv_1
+* T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
+xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot
+xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xs2n S2N NC VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u $ X1 slot
+xc2 S2 VSS cap_cmim w=1.45u l=1.45u
+xr2p T2 S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SLOT DECODE
-* PHD goes through the same XOR and AND as the slots so that all three outputs line up.
-xx0 D0 T0 VSS VDDD VSS sg13g2_xor2_1
-xx1 D1 T0 T1 VDDD VSS sg13g2_xor2_1
-xx2 D2 T1 T2 VDDD VSS sg13g2_xor2_1
-xa0 PHD D0 VDDD VDDD VSS sg13g2_and2_1
-xa1 SLOT1 D1 EN VDDD VSS sg13g2_and2_1
-xa2 SLOT2 D2 EN VDDD VSS sg13g2_and2_1
+* PHD runs through the same XOR and AND as SLOT1, so that the two line up.
+xx0 D0 PH VSS VDDD VSS warvolt_pulse_xor
+xx1 D1 PH T1 VDDD VSS warvolt_pulse_xor
+xx2 D2 T1 T2 VDDD VSS warvolt_pulse_xor
+xa0n1 A0B D0 a0m VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa0n2 a0m VDDD VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa0p1 A0B D0 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa0p2 A0B VDDD VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa1n1 A1B D1 a1m VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa1n2 a1m EN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa1p1 A1B D1 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa1p2 A1B EN VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa2n1 A2B D2 a2m VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa2n2 a2m EN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa2p1 A2B D2 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa2p2 A2B EN VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* OUTPUTS
+xo0n PHD A0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xo0p PHD A0B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo1n SLOT1 A1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xo1p SLOT1 A1B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* SLOT2 is a NOR with SLOT1 itself, so it rises only once SLOT1 has fallen.
+xo2n1 SLOT2 A2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xo2n2 SLOT2 SLOT1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xo2p1 o2m SLOT1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo2p2 SLOT2 A2B o2m VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends warvolt_pulse
