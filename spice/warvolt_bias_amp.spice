@@ -8,7 +8,7 @@ xota1 PB MID TAIL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xota2 VDDD REP TAIL VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpbd PB PB VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1/8 of the reference device
 xtail TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2 Iref/8 so the pair balances at REP = MID
-xcpb VDDD PB cap_cmim w=26u l=26u $ 1 pF dominant pole
+xcpb VDDD PB cap_cmim w=32u l=32u $ 1.5 pF dominant pole
 
 * START-UP INJECTION
 * KICK stays high until NB is up; the pair passes this current to PB only while REP is low.

@@ -64,7 +64,7 @@ xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF, part of the loop's current-level pole
 * precharge stay small.
 xmnc NC PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ Iref/2, as xmnb
 xncd NC NC VSS VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ 0.15 um fingers, as in the starving devices
-xcnc NC VSS cap_cmim w=26u l=26u $ 1 pF against delay-cell kick
+xcnc NC VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF against delay-cell kick, small enough to settle with PB
 
 * START-UP
 * KICK turns on the amplifier's kick device while NB is low. Once NB is up, its mirror holds
@@ -78,7 +78,7 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=3.3u l=1u ng=22 as=0.672p ad=0.627p ps=12.56u pd=11.66u $ X2 slot
+xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot
 xc1 S1 VSS cap_cmim w=1.45u l=1.45u
 xr1p T1 S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -88,7 +88,7 @@ xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=0.9u l=1u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u $ X1 slot
+xs2n S2N NC VSS VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ X1 slot
 xc2 S2 VSS cap_cmim w=1.45u l=1.45u
 xr2p T2 S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
