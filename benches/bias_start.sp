@@ -34,7 +34,7 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save v(vddd) @n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids]
+save v(vddd) @n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids] @n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids]
 tran 1n 2.4u
 
 * REFERENCE CURRENT
@@ -51,6 +51,17 @@ end
 let outside = abs(iref - iref_end) gt 0.1*iref_end
 let t_start_ns = vecmax(time*outside)*1e9
 let iref_ua = iref_end*1e6
-print t_start_ns iref_ua
+
+* NMOS STARVING LINE
+* NC follows PB through its own capacitor, so it is timed the same way.
+let inc = abs(@n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids])
+let inc_end = mean(inc*late)/mean(late)
+if inc_end < 100n
+  echo ERROR the NMOS starving line never started
+  quit 1
+end
+let outside_nc = abs(inc - inc_end) gt 0.1*inc_end
+let t_start_nc_ns = vecmax(time*outside_nc)*1e9
+print t_start_ns iref_ua t_start_nc_ns
 .endc
 .end

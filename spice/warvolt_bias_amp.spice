@@ -11,7 +11,7 @@ xtail TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xcpb VDDD PB cap_cmim w=32u l=32u $ 1.5 pF dominant pole
 
 * START-UP INJECTION
-* KICK stays high until NB is up; the pair passes this current to PB only while REP is low.
+* KICK stays high until NB is up, and the pair passes this current to PB only while REP is low.
 xkick TAIL KICK VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, the pair limits what reaches PB
 
 .ends warvolt_bias_amp

@@ -56,8 +56,7 @@ xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
 xnbd NB NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Decouple NB and PB so that the delay cells cannot kick the starving current.
-xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF, part of the loop's current-level pole
+xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF
 
 * NMOS STARVING LINE
 * A diode of narrow fingers runs denser than NB, so that the starving devices and the nodes they
@@ -75,21 +74,21 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot, 1.7 Iref, 3.1 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot
-xc1 S1 VSS cap_cmim w=1.45u l=1.45u
+xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
+xc1 S1 VSS cap_cmim w=1.45u l=1.45u $ 3.2 fF, most of the timing node
 xr1p T1 S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, to keep its crossover current low on a slow ramp
 
 * DELAY CELL 2
 * T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
-xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot
+xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot, 3.3 Iref, two fingers to share the precharged drain
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ X1 slot
-xc2 S2 VSS cap_cmim w=1.45u l=1.45u
+xs2n S2N NC VSS VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ X1 slot, 2 Iref, what the edge leaves at ss_cold
+xc2 S2 VSS cap_cmim w=1.45u l=1.45u $ as cell 1
 xr2p T2 S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -112,6 +111,7 @@ xa2p1 A2B D2 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=
 xa2p2 A2B EN VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * OUTPUTS
+* Each drives about 20 fF. PHD and SLOT1 are balanced so that PHD falls as SLOT1 rises.
 xo0n PHD A0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xo0p PHD A0B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xo1n SLOT1 A1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -11,3 +11,7 @@ NB had no decoupling. Each delay cell couples through the gate-drain capacitance
 ## Fix
 
 NB has 1 pF of MIM to VSS, as PB has to VDDD. The NMOS starving devices were then trimmed from 12u to 7.2u to balance the rising and falling slots. A difference of about 20% between cell 1 and cell 2 remained, and it is evened out by the cell capacitors (1.45 um and 1.8 um square).
+
+## Later change
+
+The NMOS starving devices now mirror their own line, NC, and NB feeds only the loop amplifier's tail and the start-up pull-down. NB keeps its 1 pF. NC has 0.2 pF, small enough that it settles with PB (1822 ns at ss_cold in bias_start, schematic), and the slots moved by under 4% when it was cut from 1 pF (pulse bench, ss_cold).
