@@ -56,7 +56,7 @@ xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
 xnbd NB NB VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcnb NB VSS cap_cmim w=26u l=26u $ 1 pF
+xcnb NB VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF, so that NB and the kick settle with PB
 
 * NMOS STARVING LINE
 * A diode of narrow fingers runs denser than NB, so that the starving devices and the nodes they

@@ -12,12 +12,12 @@ With 1 pF on PB and the new delay cells, the margin at ss_cold was 48.3 degrees,
 
 ## Fix
 
-NB and the tail are back at their first sizes (1 um and 0.5 um at L = 1 um), and PB has 1.5 pF.
+NB and the tail are back at their first sizes (1 um and 0.5 um at L = 1 um), and PB has 1.5 pF. NB now feeds only the tail and the start-up pull-down, so its capacitor went from 1 pF to 0.2 pF. The margin moved by under 1 degree, and NB and the kick now settle with PB. With 1 pF on NB, the EN step of bias_block at ss_cold left KICK at 0.11 V 2.3 us after EN.
 
-| Corner | Phase margin | Unity gain | DC loop gain | Start-up (bias_start) |
-|---|---|---|---|---|
-| tt | 76.0 deg | 3.21 MHz | 23.6 dB | 968 ns |
-| ss_cold | 55.7 deg | 4.48 MHz | 33.0 dB | 1646 ns |
-| ff_hot | 85.0 deg | 2.46 MHz | 18.8 dB | 683 ns |
+| Corner | Phase margin | Unity gain | DC loop gain | Start-up (bias_start) | NC settled |
+|---|---|---|---|---|---|
+| tt | 75.7 deg | 3.11 MHz | 23.6 dB | 920 ns | 1020 ns |
+| ss_cold | 55.7 deg | 4.43 MHz | 33.0 dB | 1647 ns | 1816 ns |
+| ff_hot | 84.2 deg | 2.34 MHz | 18.8 dB | 1161 ns | 1198 ns |
 
-All from the schematic (bias_loop and bias_start benches). With 1 pF the margins were 69.2, 48.3 and 79.1 degrees. The larger capacitor slows the start-up, which at ss_cold now has 18% margin against the 2 us row. The NC line settles at 1822 ns at ss_cold in the same run.
+All from the schematic (bias_loop and bias_start benches). With 1 pF on PB the margins were 69.2, 48.3 and 79.1 degrees. The larger PB capacitor slows the start-up, which at ss_cold now has 18% margin against the 2 us row.

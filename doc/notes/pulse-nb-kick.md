@@ -14,4 +14,4 @@ NB has 1 pF of MIM to VSS, as PB has to VDDD. The NMOS starving devices were the
 
 ## Later change
 
-The NMOS starving devices now mirror their own line, NC, and NB feeds only the loop amplifier's tail and the start-up pull-down. NB keeps its 1 pF. NC has 0.2 pF, small enough that it settles with PB (1822 ns at ss_cold in bias_start, schematic), and the slots moved by under 4% when it was cut from 1 pF (pulse bench, ss_cold).
+The NMOS starving devices now mirror their own line, NC, and NB feeds only the loop amplifier's tail and the start-up pull-down. NB and NC each have 0.2 pF, small enough that they settle with PB (NC within 10% at 1816 ns at ss_cold in bias_start, schematic). The slots moved by under 4% when NC's capacitor was cut from 1 pF (pulse bench, ss_cold).
