@@ -8,9 +8,9 @@ ven en 0 {vddd}
 vph ph 0 0
 
 * LOOP BREAK
-* The amplifier drives PBA, the rest of the generator reads PB. VINJ carries
-* the voltage injection and IINJ the current injection; both are zero at DC,
-* so the loop stays closed there and keeps its operating point.
+* The amplifier drives PBA and the rest of the generator reads PB. VINJ
+* carries the voltage injection and IINJ the current injection. Both are zero
+* at DC, so the loop stays closed there and keeps its operating point.
 xamp vddd 0 mid rep nb kick pba warvolt_bias_amp
 vinj pb pba dc 0 ac 0
 iinj 0 pb dc 0 ac 0

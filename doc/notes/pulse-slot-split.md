@@ -11,9 +11,9 @@ X1 works in slot 1 of the falling PH edge and in slot 2 of the rising edge, X2 i
 | Slot | Transition | Switch |
 |---|---|---|
 | Falling edge, slot 1 | cell 1, PMOS-starved | X1 |
-| Falling edge, slot 2 | cell 2, NMOS-starved | X2 |
+| Falling edge, slot 2 | cell 2, PMOS-starved | X2 |
 | Rising edge, slot 1 | cell 1, NMOS-starved | X2, after the N2C guard |
-| Rising edge, slot 2 | cell 2, PMOS-starved | X1 |
+| Rising edge, slot 2 | cell 2, NMOS-starved | X1 |
 
 Note that the X1 slots are not both PMOS-starved. Cell 1 is PMOS-starved in its X1 slot and cell 2 is NMOS-starved in its X1 slot, so each of the four starving devices is sized on its own.
 
@@ -33,14 +33,14 @@ Slot widths from the pulse bench (schematic), measured at mid-rail:
 
 The X1 slots now slow by about 2x from tt to ss_cold, against 1.7x before, which is closer to the X1 exchange itself (about 4.8x on the falling edge with the present X1).
 
-## Ratios on the driver core
+## Ratios on the driver core and the converter
 
-drive_core (schematic, present driver, X1 not yet resized) prints the slot against the exchange on the last falling edge (N1 and P1 within 10% of VDDD, as in the drive bench) and on the last rising edge (P1 and N1 within 10%):
+drive_core (schematic, present driver, X1 not yet resized) prints the slot against the exchange on the last falling edge (N1 and P1 within 10% of VDDD, as in the drive bench) and on the last rising edge (P1 and N1 within 10%). The drive bench gives the row's figure on the whole converter.
 
-| Corner | Falling edge | Rising edge | Saving |
-|---|---|---|---|
-| tt | 1.93 | 1.41 | 21.3% |
-| ss_cold | 0.78 | 1.88 | 20.0% |
-| ff_hot | 2.58 | 1.43 | 20.5% |
+| Corner | drive_core, falling | drive_core, rising | drive_core saving | drive, slot_margin | drive saving |
+|---|---|---|---|---|---|
+| tt | 1.93 | 1.41 | 21.3% | 2.20 | 22.4% |
+| ss_cold | 0.78 | 1.88 | 20.0% | 0.78 | 21.8% |
+| ff_hot | 2.58 | 1.43 | 20.5% | 2.62 | 20.9% |
 
-The falling-edge X1 exchange takes 3.86 ns at ss_cold with the present X1, so the row is still missed there. The slot is sized for an X1 that exchanges within 2.4 ns at ss_cold, which would give 1.28. The ff_hot run stops with "timestep too small" at 2.75 us under the configuration's reltol of 1e-3. Its figures come from a copy of the same deck run with reltol=1e-4.
+The falling-edge X1 exchange takes 3.85 ns at ss_cold with the present X1, so the row is still missed there. The slot is sized for an X1 that exchanges within 2.4 ns at ss_cold, which would give 1.28. Two of these runs stop with "timestep too small" under the configuration's reltol of 1e-3 (drive_core at ff_hot and drive at ss_cold), and their figures come from copies of the same decks at reltol 1e-4 (see the note on those stops). These runs predate the cut of NB's capacitor to 0.2 pF, which left every pulse-bench figure unchanged. Before the change, drive gave 1.60, 0.76 and 2.15 and saved 21.7%, 20.5% and 20.7%, and drive_core saved 20.6% at tt and 19.0% at ss_cold.
