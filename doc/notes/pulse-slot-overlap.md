@@ -19,3 +19,5 @@ SLOT2 comes from a NOR of the inverted slot-2 term and SLOT1 itself, so it can o
 | ff_hot | 0 ns | 90 ps |
 
 These are from the pulse bench on the schematic. The gap is dead time inside the edge, so it counts against the 5 ns edge time.
+
+On the whole converter the startup bench gives 0 ns of overlap at tt and ff_hot (signoff sim) and at ss_cold (the same deck run by hand with the ss_cold corner settings, 844 s CPU; an earlier signoff sim run at ss_cold, before NB's capacitor was cut, also gave 0 ns). The start-up time is 3.00 us at tt and ff_hot and 3.08 us at ss_cold.
