@@ -18,4 +18,4 @@ The tap buffer is gone (PH drives cell 1), the taps and the decode are custom de
 | ss_cold | 0.204 pJ | 0.117 pJ | 0.087 pJ | 1.75 uA |
 | ff_hot | 0.376 pJ | 0.174 pJ | 0.202 pJ | 3.39 uA |
 
-All from the pulse bench on the schematic. The budget is still missed at every corner, narrowly at ss_cold. With the output loads at 20 fF no circuit inside the block can meet it, so the smaller inputs of a custom driver decode are the larger lever. The idle current rose by 0.55 uA at tt, which is the NC line's Iref/2.
+All from the pulse bench on the schematic. The budget is still missed at every corner, narrowly at ss_cold. The 20 fF output loads leave only 0.056 pJ at tt for the generator itself, so the smaller inputs of a custom driver decode are the larger lever. The idle current rose by 0.55 uA at tt, which is the NC line's Iref/2.
