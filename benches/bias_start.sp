@@ -1,6 +1,7 @@
 Warvolt pulse-generator bias start-up from a VDDD ramp with EN high
 .lib cornerMOSlv.lib mos_tt
 .include spice/warvolt.spice
+.include spice/warvolt_edge.spice
 .include spice/warvolt_power.spice
 .model warvolt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/warvolt_logic.vvp"]
 
@@ -33,14 +34,14 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save v(vddd) @n.xdut.xpulse.xmref.nsg13_lv_pmos[ids]
+save v(vddd) @n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids] @n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids]
 tran 1n 2.4u
 
 * REFERENCE CURRENT
 * The final value is the mean over the last 200 ns, before the start-up
 * hold of the logic ends. The start-up time is the last moment the current
 * lies more than 10% from it.
-let iref = abs(@n.xdut.xpulse.xmref.nsg13_lv_pmos[ids])
+let iref = abs(@n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids])
 let late = time ge 2.2u
 let iref_end = mean(iref*late)/mean(late)
 if iref_end < 100n
@@ -50,6 +51,17 @@ end
 let outside = abs(iref - iref_end) gt 0.1*iref_end
 let t_start_ns = vecmax(time*outside)*1e9
 let iref_ua = iref_end*1e6
-print t_start_ns iref_ua
+
+* NMOS STARVING LINE
+* NC follows PB through its own capacitor, so it is timed the same way.
+let inc = abs(@n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids])
+let inc_end = mean(inc*late)/mean(late)
+if inc_end < 100n
+  echo ERROR the NMOS starving line never started
+  quit 1
+end
+let outside_nc = abs(inc - inc_end) gt 0.1*inc_end
+let t_start_nc_ns = vecmax(time*outside_nc)*1e9
+print t_start_ns iref_ua t_start_nc_ns
 .endc
 .end
