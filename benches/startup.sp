@@ -21,7 +21,7 @@ cload vout 0 2n
 .control
 set num_threads=1
 save v(vout) v(en) v(xdut.slot1) v(xdut.slot2) v(xdut.ph)
-tran 1n 6u
+tran 1n 5.2u
 meas tran t_en when v(en)=0.6 rise=1
 
 * SETTLING
@@ -30,7 +30,7 @@ meas tran t_en when v(en)=0.6 rise=1
 * periods at this load; otherwise the start-up is not shown and the run fails.
 let outside = (v(vout) lt 0.295) + (v(vout) gt 0.345)
 let t_last_out = vecmax(time*(outside gt 0))
-if t_last_out > 4.5e-6
+if t_last_out > 3.7e-6
   echo ERROR VOUT has not stayed inside 0.295 to 0.345 V for the last 1.5 us of the run
   quit 1
 end
@@ -39,7 +39,7 @@ let t_start_us = (t_last_out - t_en)*1e6
 * The two slots must never be high together, least of all while the bias
 * is still starting.
 let both = (v(xdut.slot1) gt 0.6) * (v(xdut.slot2) gt 0.6)
-meas tran overlap integ both from=0 to=6u
+meas tran overlap integ both from=0 to=5.2u
 let slot_overlap_ns = overlap*1e9
 print t_start_us slot_overlap_ns
 .endc
