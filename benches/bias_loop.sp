@@ -3,8 +3,11 @@ Warvolt slot-bias replica loop gain, broken at the amplifier output by double in
 .include spice/warvolt_pulse.spice
 .include spice/warvolt_bias_amp.spice
 
-vsup vddd 0 {vddd}
-ven en 0 {vddd}
+* SUPPLY
+* The block runs from VDDD alone. The locked corners hold VDDD equal to VIN,
+* so it is fed from the corner's supply, as the row's corners define it.
+vsup vddd 0 {vdd}
+ven en 0 {vdd}
 vph ph 0 0
 
 * LOOP BREAK

@@ -164,21 +164,29 @@ signoff/pending with its figure.
      - The replica loop of the slot bias is a feedback amplifier whose
        stability is not shown.
      - high
-     - Open. The loop amplifier becomes its own leaf cell, broken at its
-       output by double injection.
-     - Row bias_loop_stability; pending.
+     - Fixed. The loop amplifier is its own leaf, warvolt_bias_amp, and the
+       bias_loop bench breaks the loop at its output by Middlebrook's double
+       injection: 75.7 / 55.7 / 84.2 degrees at tt / ss_cold / ff_hot
+       (signoff sim, schematic).
+     - Row bias_loop_stability at every corner.
    * - D4
      - At ss_cold the X1 exchange takes 2.5 ns against a 1.9 ns slot
        (margin 0.76).
      - medium
-     - Open.
+     - Partly. The four starving devices are now sized apart, so the X1
+       slots run 3.1 ns and the X2 slots 1.0 ns at ss_cold within the 5 ns
+       edge. X1 became a PMOS, which the slot bias replica does not copy
+       yet. In CI the row gives 1.28 at ss_cold but 1.10 at tt and 1.20 at
+       ff_hot, where the slot no longer tracks the exchange.
      - Row slot_margin; pending.
    * - D5
      - SLOT1 and SLOT2 cross over at every slot boundary, 2.0 ns in all at
        ff_hot during start-up.
      - medium
-     - Open. Break-before-make between the slots.
-     - Row slot_overlap; pending.
+     - Fixed. SLOT2 is gated by SLOT1, so it rises only after SLOT1 has
+       fallen. The pulse bench shows no overlap over eight edges, with
+       90 ps as the smallest gap at ff_hot.
+     - Row slot_overlap (startup bench); the pulse bench's overlap figure.
    * - D6
      - The start-up time was the first rise of VOUT through 0.295 V, which
        an overshoot above 0.345 V would pass.
@@ -206,10 +214,11 @@ signoff/pending with its figure.
      - CI took 330 CPU-minutes and its start-up run at ss_cold passed its
        time-out.
      - high
-     - Partly. The start-up run now stops at 6 us instead of 8.5 us, and
-       .ci/run prints its CPU time. The 200 CPU-minute budget is not met
-       yet.
-     - CPU time printed by .ci/run; item ci_budget in signoff/pending.
+     - Fixed. The decode is custom (fewer device evaluations), the
+       extracted switches are merged back into seven devices, and the
+       start-up run ends at 5.2 us. CI took 129 CPU-minutes and 1065 s on 8
+       cores, with no run over 667 s.
+     - CPU time printed by .ci/run; per-bench times in the README.
    * - D10
      - A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW
        stopped with "timestep too small" during a near-balanced comparator
@@ -237,7 +246,8 @@ signoff/pending with its figure.
      - The simulation budget left out the model bench, the flow, the
        faults and the extracted switch array.
      - high
-     - Open, with D9.
+     - Fixed, with D9. The extracted switch array is merged into seven
+       devices, which keeps each run at the schematic's time.
      - CPU time printed by .ci/run.
    * - E4
      - No locked corner exercises the VMAX selector.
@@ -250,7 +260,7 @@ signoff/pending with its figure.
      - The loop amplifier's output is an inner net once drawn, and a plain
        LC break at that node would drop its loading pole.
      - high
-     - Open, with D3.
+     - Fixed, with D3.
      - Row bias_loop_stability.
 
 Review of the proposed third slot

@@ -8,17 +8,16 @@ Warvolt is a fully integrated 3:1 series-parallel switched-capacitor step-down c
  VIN ──────────────┐                   VDDD, VMAX = max(VIN, VDDD) ─────────┐
                    ▼                                                         ▼
  ┌──────────────────────────────┐  gates  ┌──────────────────────┐  slots ┌────────────────────┐
- │ warvolt_power                │◄────────│ warvolt_driver       │◄───────│ warvolt_pulse      │
- │ S1..S7, C1, C2 (cap_cmim)    │ P1 N1   │ exchange X1 X2,      │ PHD    │ starved delay, XOR │
- │ CDEC                         │ N2S N2C │ classic finish,      │ SLOT1  │ replica bias,      │
- └──────────────┬───────────────┘         │ guards, VMAX select  │ SLOT2  │ start-up           │
-                │ VOUT                    └──────────▲───────────┘        └─────────▲──────────┘
-                ▼                                    │ DRV_EN CS_EN                 │ PH EN
- VREF ──► warvolt_comp (StrongARM) ──CMP──► regulation logic (SystemVerilog) ──────┘
+ │ warvolt_power                │◄────────│ warvolt_driver       │◄───────│ warvolt_edge       │
+ │ warvolt_switches S1..S7      │ P1 N1   │ exchange X1 X2,      │ PHD    │ warvolt_pulse:     │
+ │ C1, C2 (cap_cmim), CDEC      │ N2S N2C │ classic finish,      │ SLOT1  │  starved delay,    │
+ └──────────────┬───────────────┘         │ guards, VMAX select  │ SLOT2  │  replica, decode   │
+                │ VOUT                    └──────────▲───────────┘        │ warvolt_bias_amp   │
+                ▼                                    │ DRV_EN CS_EN       └─────────▲──────────┘
+ VREF ──► warvolt_comp (StrongARM) ──CMP──► regulation logic (SystemVerilog) ──────┘ PH EN
                ▲ CLK, CMP_EN                   ▲ CLK EN TM_DRV
 ```
-
-The top level, spice/warvolt.spice, joins the four blocks and runs the logic in ngspice through d_cosim. The logic's outputs reach the blocks through kit standard cells, and TM_CLASSIC gates CS_EN through a kit cell outside the logic. The logic holds DRV_EN low and PH at 0 for 128 clocks after the synchronised EN, so that the slot bias has started before the first phase cycle.
+The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspice through d_cosim. warvolt_power and warvolt_edge are levels that join leaf cells: the seven switches (warvolt_switches) with the capacitors, and the delay line (warvolt_pulse) with the amplifier of its replica bias loop (warvolt_bias_amp), which is a leaf of its own so that a bench can break the loop at its output. The logic's outputs reach the blocks through kit standard cells, and TM_CLASSIC gates CS_EN through a kit cell outside the logic. The logic holds DRV_EN low and PH at 0 for 128 clocks after the synchronised EN, so that the slot bias has started before the first phase cycle.
 
 ## Ports
 
@@ -36,48 +35,58 @@ The top level, spice/warvolt.spice, joins the four blocks and runs the logic in 
 
 ## Results
 
-All figures come from the schematic (the kit's SPICE models with junction areas and estimated wire loads); nothing is drawn or extracted yet. They come from `make test`, which runs `signoff run signoff/warvolt.toml`, in a clean clone on 2026-12-22 at the commit that gates CS_EN with TM_CLASSIC outside the logic. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that ends the start-up run at 5.2 us, except where a row says otherwise. The seven switches are simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic, which is what "extracted switches" means below. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.320 / 0.319 | 0.325 / 0.324 / 0.322 |
-| Ripple at 200 uW (mV) | at most 20 | 7.8 | 3.8 | 11.3 |
-| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 59.8 | 61.4 | 47.4 |
-| Efficiency at 20 uW (%), no row | | 38.5 | 47.0 | 23.0 |
-| Start-up to 0.295 V at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
-| No-load input current (uA) | at most 30 at tt | 19.0 | | |
-| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 21.7 | 20.5 | 20.7 |
-| Bias start-up from a VDDD ramp (ns) | at most 2000 | 731 | 1194 | 583 |
+| VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.321 / 0.320 | 0.326 / 0.324 / 0.323 |
+| Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.1 | 11.1 |
+| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 62.5 | 65.5 | 50.6 |
+| Start-up from EN at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
+| No-load input current (uA) | at most 30 at tt | 15.8 | | |
+| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 24.5 | 24.0 | 23.9 |
+| Drive saving of the core alone, drive_core (%) | at least 28; stretch 38 | 25.9 | 25.3 | 25.3 |
+| Bias start-up from a VDDD ramp (ns) | at most 2000 | 920 | 1647 | 1161 |
+| Bias loop phase margin (degrees) | at least 45 | 75.7 | 55.7 | 84.2 |
 | CDEC, lowest at 0.30 to 0.35 V, -40 to 105 C (nF) | at least 4.5 | 5.14 | 4.73 | 5.45 |
-| Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.80 | 0.89 | 2.44 |
-| S3 shoot-through per fired cycle (fC) | at most 500 | 0.27 | 0.0001 | 42 |
-| X1 slot over exchange time | at least 1.25 | 1.60 | 0.76 | 2.15 |
-| Phase edge to end of slot 2 (ns) | at most 5 | 2.62 | 4.60 | 2.35 |
-| Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.90 | | |
-| Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 2.01 |
+| Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.80 | 0.87 | 2.44 |
+| S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 41.9 |
+| S1 current with VDDD 0.24 V below VIN (uA) | at most 6 | 0.005 | 0.000002 | 1.02 |
+| X1 slot over exchange time | at least 1.25 | 1.10 | 1.28 | 1.20 |
+| Phase edge to end of slot 2 (ns) | at most 5 | 2.47 | 4.78 | 1.97 |
+| Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 0 |
+| Comparator errors at 1 mV | 0 | 0 | 0 | 0 |
+| Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.79 | | |
+| N1 guard trip, 20 mismatch samples (V) | at most 0.1 at tt | 0.348 to 0.363 | | |
+| N2C guard trip, 20 mismatch samples (V) | at most 0.5 at tt | 0.478 to 0.494 | | |
 
-The start-up figures above are the first rise of VOUT through 0.295 V. The start-up bench now takes the last moment VOUT lies outside 0.295 to 0.345 V and runs to 6 us, failing unless VOUT stays inside for the last 1.5 us; a shortened run of it at tt (signoff sim, schematic) gave 3.00 us.
+The bias loop's phase margins come from `signoff sim` of the bias_loop bench at each corner after that run, because the CI run stopped on the deck's supply (it now feeds the block from the corner's supply). Rows that are missed (drive saving, slot margin, the N1 guard's trip point) stand in signoff/pending with their reasons.
 
-The drawn core has its own configuration, signoff/warvolt_core.toml, whose bench drive_core runs the pulse generator, the drivers and the switches alone in TM_DRV conditions. On the schematic at tt (signoff sim) it gives 4.45 pJ a cycle classic and 3.53 pJ exchanging, a saving of 20.7%, in 106 s of CPU. No block is drawn yet.
+The drive and drive_core decks run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (doc/notes/power-switch-layout.md). The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, same run).
 
-The efficiency figures count VIN and VDDD power and an estimate of the logic's power (1.8 uW at 1.2 V, from the typical Liberty's clock energy of the flops that run after start-up), because the logic draws nothing in d_cosim. Rows that are missed stand in signoff/pending with their reasons.
+The drawn switches (`make picture`, from build/layout/warvolt_switches.gds) pass the kit's DRC and match the schematic in LVS:
+
+![Drawn power switches](doc/warvolt_switches.png)
 
 ### Simulation time
 
-Measured in an earlier full run of the same benches on 8 cores, with up to eight runs at once (wall time of each run, so a shared core stretches it):
+In the CI run above, `make test` took 1065 s of wall time on 8 cores and 7741 s of CPU (129 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
 
-| Bench | Runs | Time of one run |
+| Bench | Runs | Time of one run (s) |
 |---|---|---|
-| regulation | 9 (3 loads at 3 corners) | 7 to 22 min; 20 uW at ff_hot is the longest |
-| startup | 3 | 19 to 29 min |
-| capability | 3 | 8 to 9 min |
-| noload | 1 | 6 min |
-| drive | 3 | about 7 min |
-| bias_start | 3 | about 3 min |
-| comp_offset | 12 mismatch samples | about 1.5 min |
-| pulse, comparator, cdec_cv | 3 each | under 1 min |
+| regulation | 9 (3 loads at 3 corners) | 209 to 667; 20 uW at ff_hot is the longest |
+| drive | 3 | 359 to 425 |
+| startup | 3 | 271 to 407 |
+| capability | 3 | 187 to 219 |
+| noload | 1 | 168 |
+| drive_core | 3 | 94 to 111 |
+| comp_offset | 12 mismatch samples | 66 to 76 each |
+| comparator | 3 | 65 to 70 |
+| bias_start | 3 | about 52 |
+| guard_trip | 20 mismatch samples | about 12 each |
+| pulse, vmax_leakage, cdec_cv, bias_loop | 3 each | under 60 |
 
-In CI, `make test` took 2069 s (35 minutes) in a clean clone with an empty HOME, over the 30 minute aim (2425 s in an earlier run of the same benches). The start-up runs are the longest because they cover the full 8.5 us at the full fire rate.
+No run comes near the 15 CPU-minute limit. The guard detectors have 20 mismatch samples, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch budget is 25 CPU-minutes.
 
 ## Using it
 
@@ -88,21 +97,36 @@ make typical
 make test
 ```
 
-`make test` builds the logic for d_cosim, runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL. .ci/run prints the wall time and the CPU time of `make test`.
+`make test` builds the logic for d_cosim and the switch layout, extracts the switches (Magic through `signoff extract`, with the fingers of each switch merged into one device by scripts/merge_fingers.tcl), runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL. .ci/run prints the wall time and the CPU time of `make test`.
+
+Other targets run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the switches and the MIM unit into build/layout/ |
+| `make picture` | redraws doc/warvolt_switches.png from the built layout (KLayout in batch) |
+| `make mim_unit` | prints the extracted plate capacitance of one MIM unit to the substrate |
+| `make crossings` | runs each block's shortest bench at the five crossings and writes doc/crossings.md |
+| `make timestep-case` | reruns the regulation point that once stopped with "timestep too small" |
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, which judges every figure against the locked limits in signoff/warvolt.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
+The project needs the `signoff` command of this machine, which judges every figure against the locked limits: signoff/warvolt.limits.toml for the converter and signoff/warvolt_core.limits.toml for the driver core (pulse generator, drivers and switches), whose one row is the drive saving on the core alone. It also runs the layout checks of the drawn cells (DRC, LVS, extraction) and the planted faults in tests/faults/: a P1 pull-up on VDDD, caught by the S1 leakage row, and S2 drawn with its well on VMAX, caught by LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit per block, and the top level; warvolt_power joins the switch leaf warvolt_switches with the capacitors and CDEC |
+| spice/ | one subcircuit per block, and the levels that join them: warvolt (top), warvolt_power (switches, capacitors, CDEC), warvolt_edge (delay line and its bias amplifier) |
 | rtl/warvolt_logic.sv | regulation logic |
-| benches/ | ngspice decks, named as the locked rows name them |
+| layout/ | Magic scripts of the drawn cells (the seven switches) and of one MIM unit |
+| benches/ | ngspice decks, named as the rows name them |
 | scripts/packet_window.tcl | regulation figures over whole packet periods |
-| tests/ | tests of the measurement script, with their inputs in tests/cases/ |
-| signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core), locked limits and open items |
+| scripts/merge_fingers.tcl | merges the extracted fingers of each switch into one device (make extracted) |
+| scripts/mim_unit_parasitics.tcl | plate capacitance of the extracted MIM unit (make mim_unit) |
+| scripts/crossings.tcl | block benches at the crossings, written to doc/crossings.md (make crossings) |
+| tests/ | tests of the measurement script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core, crossings/ for the runs outside CI), locked limits and open items |
 | doc/design_review.rst | review findings and the runs that cover them |
 | doc/notes/ | design failures met on the way, with cause and fix |
+| doc/warvolt_switches.png | the drawn switches (make picture) |
