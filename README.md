@@ -35,7 +35,7 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that ends the start-up run at 5.2 us, except where a row says otherwise. The seven switches are simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic, which is what "extracted switches" means below. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that feeds the bias-loop block from the corner's supply. The seven switches are simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic, which is what "extracted switches" means below. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures below come from `make test` in a clean clone with an empty HOME on 2
 | N1 guard trip, 20 mismatch samples (V) | at most 0.1 at tt | 0.348 to 0.363 | | |
 | N2C guard trip, 20 mismatch samples (V) | at most 0.5 at tt | 0.478 to 0.494 | | |
 
-The bias loop's phase margins come from `signoff sim` of the bias_loop bench at each corner after that run, because the CI run stopped on the deck's supply (it now feeds the block from the corner's supply). Rows that are missed (drive saving, slot margin, the N1 guard's trip point) stand in signoff/pending with their reasons.
+Rows that are missed (drive saving, slot margin, the N1 guard's trip point) stand in signoff/pending with their reasons.
 
 The drive and drive_core decks run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (doc/notes/power-switch-layout.md). The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, same run).
 
@@ -70,20 +70,20 @@ The drawn switches (`make picture`, from build/layout/warvolt_switches.gds) pass
 
 ### Simulation time
 
-In the CI run above, `make test` took 1065 s of wall time on 8 cores and 7741 s of CPU (129 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
+In the CI run above, `make test` took 982 s of wall time on 8 cores and 7237 s of CPU (121 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
 
 | Bench | Runs | Time of one run (s) |
 |---|---|---|
-| regulation | 9 (3 loads at 3 corners) | 209 to 667; 20 uW at ff_hot is the longest |
-| drive | 3 | 359 to 425 |
-| startup | 3 | 271 to 407 |
-| capability | 3 | 187 to 219 |
-| noload | 1 | 168 |
-| drive_core | 3 | 94 to 111 |
-| comp_offset | 12 mismatch samples | 66 to 76 each |
-| comparator | 3 | 65 to 70 |
-| bias_start | 3 | about 52 |
-| guard_trip | 20 mismatch samples | about 12 each |
+| regulation | 9 (3 loads at 3 corners) | 203 to 627; 20 uW at ff_hot is the longest |
+| drive | 3 | 322 to 384 |
+| startup | 3 | 249 to 382 |
+| capability | 3 | 181 to 203 |
+| noload | 1 | 149 |
+| drive_core | 3 | 73 to 87 |
+| comp_offset | 12 mismatch samples | 65 to 77 each |
+| comparator | 3 | 62 to 64 |
+| bias_start | 3 | 49 to 57 |
+| guard_trip | 20 mismatch samples | 8 to 9 each |
 | pulse, vmax_leakage, cdec_cv, bias_loop | 3 each | under 60 |
 
 No run comes near the 15 CPU-minute limit. The guard detectors have 20 mismatch samples, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch budget is 25 CPU-minutes.
