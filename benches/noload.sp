@@ -28,8 +28,8 @@ meas tran q_ddd integ i(vvddd) from=3.0u to=4.5u
 let iin_ua = (-(q_in + q_ddd)/1.5u + i_logic)*1e6
 
 * PACKETS IN THE WINDOW
-* A no-load packet comes hundreds of microseconds apart, so the window
-* normally holds none; one inside it would add about 20 uA here.
+* No-load packets come more than 9 us apart at tt, so the window normally
+* holds none; one inside it would add roughly 20 uA here.
 let ph_high = (v(xdut.ph) gt 0.6) * (time ge 3.0u) * (time le 4.5u)
 let last = length(ph_high) - 1
 let before = last - 1

@@ -33,13 +33,19 @@ proc si {text} {
     return [expr {$number * [dict get $scale $suffix]}]
 }
 
+proc add {name key value} {
+    upvar #0 $name sums
+    if {![info exists sums]} { set sums [dict create] }
+    dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0.0) + $value}]
+}
+
 # READ
 set in [open $input r]
 set lines [split [read $in] \n]
 close $in
 
 set kept {}
-set devices [dict create]
+set devices [dict create]  ;# first drain net of each merged device
 set order {}
 foreach line $lines {
     if {![regexp -nocase {^x\S+\s} $line]} {
@@ -65,21 +71,14 @@ foreach line $lines {
     set id [list $model $gate $bulk [dict get $values l] $pair $extra]
     if {![dict exists $devices $id]} {
         lappend order $id
-        dict set devices $id [dict create fingers 0 w 0.0 \
-            area [dict create] perimeter [dict create] first $drain]
+        dict set devices $id $drain
     }
-    set device [dict get $devices $id]
-    dict incr device fingers
-    dict set device w [expr {[dict get $device w] + [si [dict get $values w]]}]
-    foreach {net areakey perimkey} [list $drain ad pd $source as ps] {
-        set area [dict get $device area]
-        set perimeter [dict get $device perimeter]
-        dict set area $net [expr {[expr {[dict exists $area $net] ? [dict get $area $net] : 0.0}] + [si [dict get $values $areakey]]}]
-        dict set perimeter $net [expr {[expr {[dict exists $perimeter $net] ? [dict get $perimeter $net] : 0.0}] + [si [dict get $values $perimkey]]}]
-        dict set device area $area
-        dict set device perimeter $perimeter
-    }
-    dict set devices $id $device
+    add fingers $id 1
+    add width $id [si [dict get $values w]]
+    add area [list $id $drain] [si [dict get $values ad]]
+    add area [list $id $source] [si [dict get $values as]]
+    add perimeter [list $id $drain] [si [dict get $values pd]]
+    add perimeter [list $id $source] [si [dict get $values ps]]
 }
 
 # WRITE
@@ -89,12 +88,8 @@ foreach line $kept {
     if {[regexp -nocase {^\.ends} $line]} {
         foreach id $order {
             lassign $id model gate bulk length pair extra
-            set device [dict get $devices $id]
-            set drain [dict get $device first]
+            set drain [dict get $devices $id]
             set source [lindex $pair [expr {[lindex $pair 0] eq $drain ? 1 : 0}]]
-            if {$source eq ""} { set source $drain }
-            set area [dict get $device area]
-            set perimeter [dict get $device perimeter]
             set key [list $model [string toupper $gate] [string toupper $bulk] \
                 [lsort [list [string toupper $drain] [string toupper $source]]]]
             if {![dict exists $names $key]} {
@@ -104,9 +99,9 @@ foreach line $kept {
             dict unset names $key
             set text [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
                 $name $drain $gate $source $bulk $model \
-                [expr {[dict get $device w] * 1e6}] $length [dict get $device fingers] \
-                [expr {[dict get $area $drain] * 1e12}] [expr {[dict get $area $source] * 1e12}] \
-                [expr {[dict get $perimeter $drain] * 1e6}] [expr {[dict get $perimeter $source] * 1e6}]]
+                [expr {[dict get $width $id] * 1e6}] $length [expr {int([dict get $fingers $id])}] \
+                [expr {[dict get $area [list $id $drain]] * 1e12}] [expr {[dict get $area [list $id $source]] * 1e12}] \
+                [expr {[dict get $perimeter [list $id $drain]] * 1e6}] [expr {[dict get $perimeter [list $id $source]] * 1e6}]]
             foreach {key value} $extra { append text " $key=$value" }
             puts $out $text
         }
