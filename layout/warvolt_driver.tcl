@@ -19,22 +19,21 @@ set pairs {
     {xsel_ld xsel_lo xsel_cs xsel_i1p xsel_i2p xsel_i3p xsel_vin xsel_vddd}
     {xsel_a xsel_b xsel_tail xsel_cl xsel_i1n xsel_i2n xsel_i3n}
     {xp1_pu xx1_p xls1op xls1pa xls1pb xls2op xls2pa xls2pb
-     xn1_pu xn2s_pu xn2c_pu xn2cup1 xn2cup2 xdn1p1 xdn1p2 xdn2p1 xdn2p2
-     xx2dp xx2bp1 xx2bp2 xx2bp3 xx2bp4 xr1bp1 xr1bp2 xr1bp3
-     xx1ip xx1bp1 xx1bp2 xx1bp3 xx1bp4 xx1bp5}
-    {xp1_pd xx2 xn1_pd xdn1n1 xn2s_pd xn2c_pd xn2c_pf xdn2n1
-     xls1na xls1nb xls1on xls2na xls2nb xls2on
-     xn2cun1 xn2cun2 xdn1n2 xdn1n3 xdn2n2
-     xx2dn xx2bn1 xx2bn2 xx2bn3 xx2bn4 xr1bn1 xr1bn2 xr1bn3
-     xx1in xx1bn1 xx1bn2 xx1bn3 xx1bn4 xx1bn5}
-    {xn1up1 xn1up2 xn1up3 xp1dp xn2sup1 xn2sup2 xn2sup3
-     xn1dbp1 xn1dbp2 xn1dbp3 xn1dbp4 xn1dp xn2sdp1 xn2sdp2
-     xhbp1 xhbp2 xhbp3 xhkp1 xhkp2 xhp xgate_bp1 xgate_bp2 xgatep
-     xph_np xidlep1 xidlep2 xen_bp xex_bp1 xex_bp2 xexp}
-    {xn1un1 xn1un2 xn1un3 xp1dn xn2sun1 xn2sun2 xn2sun3
-     xn1dbn1 xn1dbn2 xn1dbn3 xn1dbn4 xn1dn xn2sdn1 xn2sdn2
-     xhbn1 xhbn2 xhbn3 xhkn1 xhkn2 xhn xgate_bn1 xgate_bn2 xgaten
-     xph_nn xidlen1 xidlen2 xen_bn xex_bn1 xex_bn2 xexn}
+     xn1_pu xn2s_pu xn2c_pu xn2cup1 xn2cup2 xdn2p1 xdn2p2 xdn1p1 xdn1p2
+     xph_np xn1up2 xhbp1 xx1bp3 xr1bp2 xidlep1 xx1bp2 xr1bp3
+     xidlep2 xgate_bp1 xx1bp4 xx2bp4
+     xn1up1 xn1up3 xhbp2 xhbp3 xhkp1 xhkp2 xgate_bp2
+     xx1bp1 xx1bp5 xr1bp1 xx2bp1 xx2bp2 xx2bp3
+     xgatep xhp xn2sdp1 xn2sdp2 xp1dp xn1dbp1 xn1dbp2 xn1dbp3 xn1dbp4 xn1dp
+     xn2sup1 xn2sup2 xn2sup3 xx1ip xx2dp xen_bp xex_bp1 xex_bp2 xexp}
+    {xls1na xls1nb xls1on xp1_pd xx2 xls2na xls2nb xls2on
+     xn1_pd xdn1n1 xn2s_pd xn2c_pd xn2c_pf xdn2n1 xn2cun1 xn2cun2 xdn2n2 xdn1n2 xdn1n3
+     xph_nn xn1un2 xhbn2 xx1bn4 xr1bn2 xidlen1 xx1bn3 xr1bn3
+     xidlen2 xgate_bn1 xx1bn5 xx2bn4
+     xn1un1 xn1un3 xhbn1 xhbn3 xhkn1 xhkn2 xgate_bn2
+     xx1bn1 xx1bn2 xr1bn1 xx2bn1 xx2bn2 xx2bn3
+     xgaten xhn xn2sdn1 xn2sdn2 xp1dn xn1dbn1 xn1dbn2 xn1dbn3 xn1dbn4 xn1dn
+     xn2sun1 xn2sun2 xn2sun3 xx1in xx2dn xen_bn xex_bn1 xex_bn2 xexn}
 }
 set ports {VDDD VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C}
 
@@ -218,139 +217,91 @@ proc draw {inst ox ymid toward} {
 }
 
 # PLACEMENT
-# The upper row goes first. The channel then takes one track per net:
-# nets of the upper row alone nearest to it, nets of the lower row alone
-# nearest to that, shared nets between. The lower row is then placed left
-# to right, each device moved right until none of its stubs would cross a
-# stub of the upper row on another net.
-set placed {}
-set channels {}
-set draws {}
-set line 0.0
-foreach {upper lower} $pairs {
-    # Upper row, its ring bottoms on one line
-    set height 0.0
-    foreach inst $upper {
-        set shape [measure $inst]
-        set height [expr {max($height, [dict get $shape ring] + [dict get $shape reach])}]
+# Both rows of a pair are placed left to right together, the one that lags
+# taking the next device. Each device is moved right until none of its
+# stubs comes within reach of a stub of the other row, unless both are on
+# one net and in line, so the channel's tracks carry no order between the
+# rows.
+proc pair {upper lower} {
+    global devices device_gap well_gap
+    set names [list $upper $lower]
+    foreach side {0 1} {
+        set x($side) 0.0
+        set next($side) 0
+        set previous($side) ""
+        set places($side) {}
+        set stubs($side) {}
+        set rails($side) {}
     }
-    set edge [expr {$line - $height}]
-    set x 0.0
-    set stubs {}
-    set rails {}
-    set previous ""
-    foreach inst $upper {
+    while 1 {
+        set side ""
+        foreach candidate {0 1} {
+            if {$next($candidate) >= [llength [lindex $names $candidate]]} continue
+            if {$side eq "" || $x($candidate) < $x($side)} {set side $candidate}
+        }
+        if {$side eq ""} break
+        set other [expr {1 - $side}]
+        set inst [lindex $names $side $next($side)]
+        incr next($side)
+
         set shape [measure $inst]
         dict with shape {}
         set bulk [lindex [dict get $devices $inst] 7]
-        if {$previous ne "" && $bulk ne $previous} {
-            set x [expr {$x + $well_gap - $device_gap}]
+        if {$previous($side) ne "" && $bulk ne $previous($side)} {
+            set x($side) [expr {$x($side) + $well_gap - $device_gap}]
         }
-        set ox [expr {$x - $bx1}]
-        set ymid [expr {$edge + $ring}]
-        if {$bulk ne $previous} {
-            lappend rails [list $bulk $x $edge -1 0]
-            lappend stubs [list $bulk [expr {$x + 0.3}] [expr {$edge + 0.055}]]
-        }
-        lset rails end 4 [expr {$ox + $bx2}]
-        set previous $bulk
-        lappend stubs {*}[terminals $inst $ox $ymid -1]
-        lappend draws [list $inst $ox $ymid -1]
-        set x [expr {$ox + $bx2 + $device_gap}]
-    }
-    set upper_stubs $stubs
-
-    # Nets of each row, for the track order
-    set above {}
-    foreach stub $stubs {dict set above [lindex $stub 0] 1}
-    set below {}
-    foreach inst $lower {
-        lassign [dict get $devices $inst] - - - - drain gate source bulk
-        foreach net [list $bulk $source $drain $gate] {dict set below $net 1}
-    }
-    set order {}
-    foreach net [dict keys $above] {if {![dict exists $below $net]} {lappend order $net}}
-    foreach net [dict keys $above] {if {[dict exists $below $net]} {lappend order $net}}
-    foreach net [dict keys $below] {if {![dict exists $above $net]} {lappend order $net}}
-
-    # Tracks
-    set tracks {}
-    set y [expr {$edge - 0.34 - $track_space}]
-    foreach net $order {
-        if {$net in $wide} {set width 0.5} else {set width 0.25}
-        set y [expr {$y - $width / 2.0}]
-        dict set tracks $net [list $y $width]
-        set y [expr {$y - $width / 2.0 - $track_space}]
-    }
-
-    # Lower row, its ring tops on one line
-    set edge [expr {$y - 0.34}]
-    set height 0.0
-    set x 0.0
-    set previous ""
-    foreach inst $lower {
-        set shape [measure $inst]
-        dict with shape {}
-        set height [expr {max($height, $ring + $reach)}]
-        set bulk [lindex [dict get $devices $inst] 7]
-        if {$previous ne "" && $bulk ne $previous} {
-            set x [expr {$x + $well_gap - $device_gap}]
-        }
-        set ox [expr {$x - $bx1}]
-        set ymid [expr {$edge - $ring}]
+        set ox [expr {$x($side) - $bx1}]
         while 1 {
-            set own [terminals $inst $ox $ymid 1]
-            if {$bulk ne $previous} {
-                lappend own [list $bulk [expr {$ox + $bx1 + 0.3}] [expr {$edge - 0.055}]]
+            set own {}
+            foreach stub [terminals $inst $ox 0.0 1] {lappend own [lrange $stub 0 1]}
+            if {$bulk ne $previous($side)} {
+                lappend own [list $bulk [expr {$ox + $bx1 + 0.3}]]
             }
             set clear 1
             foreach stub $own {
                 lassign $stub net xstub
-                set ystub [lindex [dict get $tracks $net] 0]
-                foreach other $upper_stubs {
-                    lassign $other net2 x2
-                    if {$net2 eq $net || abs($x2 - $xstub) > 0.45} continue
-                    if {$ystub > [lindex [dict get $tracks $net2] 0]} {set clear 0}
+                foreach stub2 $stubs($other) {
+                    lassign $stub2 net2 x2
+                    set gap [expr {abs($x2 - $xstub)}]
+                    if {$gap < 0.45 && ($net2 ne $net || $gap > 0.001)} {set clear 0}
                 }
             }
             if {$clear} break
             set ox [expr {$ox + 0.05}]
         }
-        if {$bulk ne $previous} {
-            lappend rails [list $bulk [expr {$ox + $bx1}] $edge 1 0]
+        if {$bulk ne $previous($side)} {
+            lappend rails($side) [list $bulk [expr {$ox + $bx1}] 0]
         }
-        lset rails end 4 [expr {$ox + $bx2}]
-        set previous $bulk
-        lappend stubs {*}$own
-        lappend draws [list $inst $ox $ymid 1]
-        set x [expr {$ox + $bx2 + $device_gap}]
+        lset rails($side) end 2 [expr {$ox + $bx2}]
+        lappend stubs($side) {*}$own
+        lappend places($side) [list $inst $ox]
+        set previous($side) $bulk
+        set x($side) [expr {$ox + $bx2 + $device_gap}]
     }
-    lappend channels [dict create stubs $stubs tracks $tracks rails $rails]
-    set line [expr {$edge - $height - $row_gap}]
+    set nets {}
+    foreach stub [concat $stubs(0) $stubs(1)] {dict lappend nets {*}$stub}
+    return [list $places(0) $rails(0) $places(1) $rails(1) $nets]
 }
 
-foreach entry $draws {
-    draw {*}$entry
-    lappend placed [lindex $entry 0]
-}
-if {[lsort $placed] ne [lsort [dict keys $devices]]} {
+if {[lsort [concat {*}$pairs]] ne [lsort [dict keys $devices]]} {
     error "rows and schematic differ"
+}
+set layouts {}
+foreach {upper lower} $pairs {
+    lappend layouts [pair $upper $lower]
 }
 
 # SPINES
-# Vertical Metal2 left of the rows for every net that reaches more than one
-# channel, and for every port
-set reach {}
-foreach channel $channels {
-    foreach net [dict keys [dict get $channel tracks]] {dict lappend reach $net 1}
+# Vertical Metal2 left of the rows for every net that reaches more than
+# one channel. Other ports are labelled on their tracks.
+set count {}
+foreach layout $layouts {
+    foreach net [dict keys [lindex $layout 4]] {dict incr count $net}
 }
 set order {}
-foreach net [dict keys $reach] {
-    if {$net ni {P1 N1 N2S N2C} && ([llength [dict get $reach $net]] > 1 || $net in $ports)} {
-        lappend order $net
-    }
+dict for {net channels} $count {
+    if {$channels > 1} {lappend order $net}
 }
-lappend order P1 N1 N2S N2C
 set x -1.0
 foreach net [lreverse $order] {
     if {$net in $wide} {set width 0.6} else {set width 0.3}
@@ -358,62 +309,144 @@ foreach net [lreverse $order] {
     set x [expr {$x - $width - $spine_space}]
 }
 
+# TRACKS
+# Nets share a track where their spans leave room, taken left edge first
+proc tracks {nets} {
+    global spine wide track_space
+    set spans {}
+    dict for {net xs} $nets {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        if {[dict exists $spine $net]} {set x1 [expr {[lindex [dict get $spine $net] 0] - 0.2}]}
+        lappend spans [list $net $x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+    }
+    set lanes {}
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] > $x1 - 0.6} {incr lane}
+        if {$lane == [llength $ends]} {lappend ends $x2} else {lset ends $lane $x2}
+        dict set lanes $net [list $lane $x1 $x2]
+    }
+    set widths [lrepeat [llength $ends] 0.25]
+    dict for {net lane} $lanes {
+        if {$net in $wide} {lset widths [lindex $lane 0] 0.5}
+    }
+    return [list $lanes $widths]
+}
+
+# ROWS AND CHANNELS, TOP DOWN
+set line 0.0
+set channels {}
+foreach layout $layouts {
+    lassign $layout places rails places2 rails2 nets
+
+    # Upper row, its ring bottoms on one line, wiring going down
+    set height 0.0
+    foreach place $places {
+        set shape [measure [lindex $place 0]]
+        set height [expr {max($height, [dict get $shape ring] + [dict get $shape reach])}]
+    }
+    set edge [expr {$line - $height}]
+    set stubs {}
+    set rows {}
+    foreach place $places {
+        lassign $place inst ox
+        set ymid [expr {$edge + [dict get [measure $inst] ring]}]
+        draw $inst $ox $ymid -1
+        lappend stubs {*}[terminals $inst $ox $ymid -1]
+    }
+    foreach rail $rails {
+        lassign $rail net x1 x2
+        lappend rows [list $net $x1 $x2 $edge -1]
+        lappend stubs [list $net [expr {$x1 + 0.3}] [expr {$edge + 0.055}]]
+    }
+
+    # Tracks
+    lassign [tracks $nets] lanes widths
+    set y [expr {$edge - 0.34 - $track_space}]
+    set levels {}
+    foreach width $widths {
+        lappend levels [expr {$y - $width / 2.0}]
+        set y [expr {$y - $width - $track_space}]
+    }
+
+    # Lower row, its ring tops on one line, wiring going up
+    set edge [expr {$y - 0.34}]
+    set height 0.0
+    foreach place $places2 {
+        lassign $place inst ox
+        set shape [measure $inst]
+        set height [expr {max($height, [dict get $shape ring] + [dict get $shape reach])}]
+        set ymid [expr {$edge - [dict get $shape ring]}]
+        draw $inst $ox $ymid 1
+        lappend stubs {*}[terminals $inst $ox $ymid 1]
+    }
+    foreach rail $rails2 {
+        lassign $rail net x1 x2
+        lappend rows [list $net $x1 $x2 $edge 1]
+        lappend stubs [list $net [expr {$x1 + 0.3}] [expr {$edge - 0.055}]]
+    }
+    lappend channels [list $stubs $rows $lanes $widths $levels]
+    if {$places2 eq ""} {set edge $y}
+    set line [expr {$edge - $height - $row_gap}]
+}
+
 # WIRING
 foreach net $order {dict set span $net {}}
 foreach channel $channels {
-    dict with channel {}
+    lassign $channel stubs rows lanes widths levels
 
     # Bulk rails along the ring edges facing the channel
-    foreach rail $rails {
-        lassign $rail net x1 edge toward x2
+    foreach rail $rows {
+        lassign $rail net x1 x2 edge toward
         rect m1 $x1 [expr {$edge - $toward * 0.16}] $x2 [expr {$edge + $toward * 0.34}]
         cut via1 [expr {$x1 + 0.3}] [expr {$edge + $toward * 0.09}]
     }
 
     # Stubs on Metal2 to their tracks
-    set ends {}
     foreach stub $stubs {
         lassign $stub net xstub yfar
-        set ytrack [lindex [dict get $tracks $net] 0]
+        set ytrack [lindex $levels [lindex [dict get $lanes $net] 0]]
         if {$yfar > $ytrack} {
             rect m2 [expr {$xstub - 0.1}] [expr {$ytrack - 0.145}] [expr {$xstub + 0.1}] $yfar
         } else {
             rect m2 [expr {$xstub - 0.1}] $yfar [expr {$xstub + 0.1}] [expr {$ytrack + 0.145}]
         }
         cut via2 $xstub $ytrack
-        dict lappend ends $net $xstub
     }
-    dict for {net track} $tracks {
-        lassign $track ytrack width
-        set xs [dict get $ends $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        if {[dict exists $spine $net]} {
-            lassign [dict get $spine $net] sx
-            set x1 [expr {$sx - 0.2}]
-            cut via2 $sx $ytrack
-            dict lappend span $net $ytrack
-        }
+
+    # Tracks, and the ports that have no spine at their left ends
+    dict for {net lane} $lanes {
+        lassign $lane index x1 x2
+        set ytrack [lindex $levels $index]
+        set width [lindex $widths $index]
         rect m3 $x1 [expr {$ytrack - $width / 2.0}] $x2 [expr {$ytrack + $width / 2.0}]
+        if {[dict exists $spine $net]} {
+            cut via2 [lindex [dict get $spine $net] 0] $ytrack
+            dict lappend span $net $ytrack
+        } elseif {$net in $ports} {
+            dict set pin $net [list metal3 $x1 [expr {$ytrack - $width / 2.0}] \
+                [expr {$x1 + 0.5}] [expr {$ytrack + $width / 2.0}]]
+        }
     }
 }
 
 # SPINES AND PORTS
-set top 1.0
 foreach net $order {
     lassign [dict get $spine $net] sx width
     set ys [dict get $span $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {$net in $ports} {set y2 $top}
     rect m2 [expr {$sx - $width / 2.0}] $y1 [expr {$sx + $width / 2.0}] $y2
+    dict set pin $net [list metal2 [expr {$sx - $width / 2.0}] [expr {$y2 - 0.5}] \
+        [expr {$sx + $width / 2.0}] $y2]
 }
 set index 1
 foreach net $ports {
-    lassign [dict get $spine $net] sx width
-    box values {*}[um [expr {$sx - $width / 2.0}] [expr {$top - 1.0}] \
-        [expr {$sx + $width / 2.0}] $top]
-    label $net c metal2
+    lassign [dict get $pin $net] layer x1 y1 x2 y2
+    box values {*}[um $x1 $y1 $x2 $y2]
+    label $net c $layer
     select area label
     port make $index
     select clear
