@@ -18,22 +18,22 @@ set pairs {
     {xsel_cap} {}
     {xsel_ld xsel_lo xsel_cs xsel_i1p xsel_i2p xsel_i3p xsel_vin xsel_vddd}
     {xsel_a xsel_b xsel_tail xsel_cl xsel_i1n xsel_i2n xsel_i3n}
-    {xp1_pu xx1_p xls1op xls1pa xls1pb xls2op xls2pa xls2pb
-     xn1_pu xn2s_pu xn2c_pu xn2cup1 xn2cup2 xdn2p1 xdn2p2 xdn1p1 xdn1p2
-     xph_np xn1up2 xhbp1 xx1bp3 xr1bp2 xidlep1 xx1bp2 xr1bp3
-     xidlep2 xgate_bp1 xx1bp4 xx2bp4
-     xn1up1 xn1up3 xhbp2 xhbp3 xhkp1 xhkp2 xgate_bp2
-     xx1bp1 xx1bp5 xr1bp1 xx2bp1 xx2bp2 xx2bp3
-     xgatep xhp xn2sdp1 xn2sdp2 xp1dp xn1dbp1 xn1dbp2 xn1dbp3 xn1dbp4 xn1dp
-     xn2sup1 xn2sup2 xn2sup3 xx1ip xx2dp xen_bp xex_bp1 xex_bp2 xexp}
-    {xls1na xls1nb xls1on xp1_pd xx2 xls2na xls2nb xls2on
-     xn1_pd xdn1n1 xn2s_pd xn2c_pd xn2c_pf xdn2n1 xn2cun1 xn2cun2 xdn2n2 xdn1n2 xdn1n3
-     xph_nn xn1un2 xhbn2 xx1bn4 xr1bn2 xidlen1 xx1bn3 xr1bn3
-     xidlen2 xgate_bn1 xx1bn5 xx2bn4
-     xn1un1 xn1un3 xhbn1 xhbn3 xhkn1 xhkn2 xgate_bn2
-     xx1bn1 xx1bn2 xr1bn1 xx2bn1 xx2bn2 xx2bn3
-     xgaten xhn xn2sdn1 xn2sdn2 xp1dn xn1dbn1 xn1dbn2 xn1dbn3 xn1dbn4 xn1dn
-     xn2sun1 xn2sun2 xn2sun3 xx1in xx2dn xen_bn xex_bn1 xex_bn2 xexn}
+    {xen_bp xex_bp1 xex_bp2 xexp xph_np xidlep1 xidlep2
+     xn1up1 xn1up2 xn1up3 xp1dp xn2sup1 xn2sup2 xn2sup3
+     xn1dbp1 xn1dbp2 xn1dbp3 xn1dbp4 xn1dp xn2s_pu
+     xgate_bp1 xgate_bp2 xgatep xhbp1 xhbp2 xhkp2 xhkp1 xhbp3 xhp xn2sdp1 xn2sdp2
+     xls1pa xls1pb xls1op xp1_pu xx1_p xls2op xls2pa xls2pb
+     xx1ip xx1bp1 xx1bp2 xx1bp3 xx1bp4 xx1bp5
+     xr1bp1 xr1bp2 xr1bp3 xdn2p1 xdn2p2 xx2bp1 xx2bp2 xx2bp3 xx2bp4 xx2dp
+     xn1_pu xdn1p1 xdn1p2 xn2cup1 xn2cup2 xn2c_pu}
+    {xen_bn xex_bn1 xex_bn2 xexn xph_nn xidlen1 xidlen2
+     xn1un1 xn1un2 xn1un3 xp1dn xn2sun1 xn2sun2 xn2sun3
+     xn1dbn1 xn1dbn2 xn1dbn3 xn1dbn4 xn1dn xn2s_pd
+     xgate_bn1 xgate_bn2 xgaten xhbn1 xhbn2 xhbn3 xhkn1 xhkn2 xhn xn2sdn1 xn2sdn2
+     xls1na xls1nb xls1on xp1_pd xls2on xls2na xls2nb
+     xx1in xx1bn1 xx1bn2 xx1bn3 xx1bn4 xx1bn5
+     xr1bn1 xr1bn2 xr1bn3 xdn2n2 xx2bn1 xx2bn2 xx2bn3 xx2bn4 xx2dn xx2
+     xn1_pd xdn1n1 xdn1n2 xdn1n3 xn2cun1 xn2cun2 xn2c_pd xn2c_pf xdn2n1}
 }
 set ports {VDDD VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C}
 
@@ -279,8 +279,14 @@ proc pair {upper lower} {
         set x($side) [expr {$ox + $bx2 + $device_gap}]
     }
     set nets {}
-    foreach stub [concat $stubs(0) $stubs(1)] {dict lappend nets {*}$stub}
-    return [list $places(0) $rails(0) $places(1) $rails(1) $nets]
+    set pull {}
+    foreach side {0 1} sign {1 -1} {
+        foreach stub $stubs($side) {
+            dict lappend nets {*}$stub
+            dict incr pull [lindex $stub 0] $sign
+        }
+    }
+    return [list $places(0) $rails(0) $places(1) $rails(1) $nets $pull]
 }
 
 if {[lsort [concat {*}$pairs]] ne [lsort [dict keys $devices]]} {
@@ -311,7 +317,7 @@ foreach net [lreverse $order] {
 
 # TRACKS
 # Nets share a track where their spans leave room, taken left edge first
-proc tracks {nets} {
+proc tracks {nets pull} {
     global spine wide track_space
     set spans {}
     dict for {net xs} $nets {
@@ -328,9 +334,21 @@ proc tracks {nets} {
         if {$lane == [llength $ends]} {lappend ends $x2} else {lset ends $lane $x2}
         dict set lanes $net [list $lane $x1 $x2]
     }
+
+    # Lanes with more stubs from the upper row sit nearer to it
+    set weights [lrepeat [llength $ends] 0]
+    dict for {net lane} $lanes {
+        set index [lindex $lane 0]
+        lset weights $index [expr {[lindex $weights $index] + [dict get $pull $net]}]
+    }
+    set rank {}
+    foreach index [lsort -integer -decreasing -indices $weights] {lappend rank $index}
     set widths [lrepeat [llength $ends] 0.25]
     dict for {net lane} $lanes {
-        if {$net in $wide} {lset widths [lindex $lane 0] 0.5}
+        lassign $lane index x1 x2
+        set index [lsearch $rank $index]
+        dict set lanes $net [list $index $x1 $x2]
+        if {$net in $wide} {lset widths $index 0.5}
     }
     return [list $lanes $widths]
 }
@@ -339,7 +357,7 @@ proc tracks {nets} {
 set line 0.0
 set channels {}
 foreach layout $layouts {
-    lassign $layout places rails places2 rails2 nets
+    lassign $layout places rails places2 rails2 nets pull
 
     # Upper row, its ring bottoms on one line, wiring going down
     set height 0.0
@@ -363,7 +381,7 @@ foreach layout $layouts {
     }
 
     # Tracks
-    lassign [tracks $nets] lanes widths
+    lassign [tracks $nets $pull] lanes widths
     set y [expr {$edge - 0.34 - $track_space}]
     set levels {}
     foreach width $widths {
