@@ -42,7 +42,7 @@ set wide {VDDD VMAX VSS P1 N1 N2S N2C}
 set device_gap 1.0
 set well_gap 2.0
 set row_gap 1.5
-set track_space 0.4
+set track_space 1.0
 set spine_space 0.4
 
 proc um {args} {
@@ -316,7 +316,7 @@ foreach net [lreverse $order] {
 }
 
 # TRACKS
-# Nets share a track where their spans leave room, taken left edge first
+# Nets share a lane where their spans leave room, taken left edge first
 proc tracks {nets pull} {
     global spine wide track_space
     set spans {}
@@ -343,12 +343,17 @@ proc tracks {nets pull} {
     }
     set rank {}
     foreach index [lsort -integer -decreasing -indices $weights] {lappend rank $index}
-    set widths [lrepeat [llength $ends] 0.25]
+
+    # Two lanes to a level, one on Metal3 and one on Metal1 midway to the
+    # next level, so that no two lanes overlap
+    set widths [lrepeat [expr {([llength $ends] + 1) / 2}] 0.25]
     dict for {net lane} $lanes {
         lassign $lane index x1 x2
         set index [lsearch $rank $index]
-        dict set lanes $net [list $index $x1 $x2]
-        if {$net in $wide} {lset widths $index 0.5}
+        set level [expr {$index / 2}]
+        set layer [lindex {m3 m1} [expr {$index % 2}]]
+        dict set lanes $net [list $level $x1 $x2 $layer]
+        if {$net in $wide} {lset widths $level 0.5}
     }
     return [list $lanes $widths]
 }
@@ -388,6 +393,7 @@ foreach layout $layouts {
         lappend levels [expr {$y - $width / 2.0}]
         set y [expr {$y - $width - $track_space}]
     }
+    set y [expr {$y - 0.5}]
 
     # Lower row, its ring tops on one line, wiring going up
     set edge [expr {$y - 0.34}]
@@ -411,6 +417,15 @@ foreach layout $layouts {
 }
 
 # WIRING
+set vias {m1 via1 m3 via2}
+proc lane {levels widths level layer} {
+    global track_space
+    set y [lindex $levels $level]
+    if {$layer eq "m1"} {
+        set y [expr {$y - [lindex $widths $level] / 2.0 - $track_space / 2.0}]
+    }
+    return $y
+}
 foreach net $order {dict set span $net {}}
 foreach channel $channels {
     lassign $channel stubs rows lanes widths levels
@@ -425,26 +440,27 @@ foreach channel $channels {
     # Stubs on Metal2 to their tracks
     foreach stub $stubs {
         lassign $stub net xstub yfar
-        set ytrack [lindex $levels [lindex [dict get $lanes $net] 0]]
+        lassign [dict get $lanes $net] level - - layer
+        set ytrack [lane $levels $widths $level $layer]
         if {$yfar > $ytrack} {
             rect m2 [expr {$xstub - 0.1}] [expr {$ytrack - 0.145}] [expr {$xstub + 0.1}] $yfar
         } else {
             rect m2 [expr {$xstub - 0.1}] $yfar [expr {$xstub + 0.1}] [expr {$ytrack + 0.145}]
         }
-        cut via2 $xstub $ytrack
+        cut [dict get $vias $layer] $xstub $ytrack
     }
 
     # Tracks, and the ports that have no spine at their left ends
     dict for {net lane} $lanes {
-        lassign $lane index x1 x2
-        set ytrack [lindex $levels $index]
-        set width [lindex $widths $index]
-        rect m3 $x1 [expr {$ytrack - $width / 2.0}] $x2 [expr {$ytrack + $width / 2.0}]
+        lassign $lane level x1 x2 layer
+        set ytrack [lane $levels $widths $level $layer]
+        set width [lindex $widths $level]
+        rect $layer $x1 [expr {$ytrack - $width / 2.0}] $x2 [expr {$ytrack + $width / 2.0}]
         if {[dict exists $spine $net]} {
-            cut via2 [lindex [dict get $spine $net] 0] $ytrack
+            cut [dict get $vias $layer] [lindex [dict get $spine $net] 0] $ytrack
             dict lappend span $net $ytrack
         } elseif {$net in $ports} {
-            dict set pin $net [list metal3 $x1 [expr {$ytrack - $width / 2.0}] \
+            dict set pin $net [list [dict get {m1 metal1 m3 metal3} $layer] $x1 [expr {$ytrack - $width / 2.0}] \
                 [expr {$x1 + 0.5}] [expr {$ytrack + $width / 2.0}]]
         }
     }
