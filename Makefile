@@ -65,16 +65,19 @@ mim_unit: $(MIM_UNIT)
 	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
 	@sed -n '/^Plate to substrate/,/^C of one unit/p' $(MIM_LOG)
 
-# Picture of the switch layout for the documents, drawn by KLayout in batch
+# Pictures of the switch and driver layouts for the documents, drawn by
+# KLayout in batch
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-
-picture: $(SWITCHES)
-	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
-	view = lay.LayoutView(); view.load_layout("$<"); \
+PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	view = lay.LayoutView(); view.load_layout("$(1)"); \
 	view.load_layer_props("$(LAYER_PROPERTIES)"); \
 	view.max_hier(); view.zoom_fit(); \
-	view.save_image("doc/warvolt_switches.png", 1000, 620)'
+	view.save_image("$(2)", 1000, $(3))'
+
+picture: $(SWITCHES) $(DRIVER)
+	$(call PICTURE,$(SWITCHES),doc/warvolt_switches.png,620)
+	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,340)
 
 clean:
 	rm -rf $(BUILD)
