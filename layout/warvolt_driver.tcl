@@ -8,11 +8,10 @@ tech unlock *
 box values 0 0 0 0
 
 # ROWS
-# Each pair of rows faces one channel of Metal3 tracks: PMOS above it with
-# their wiring dropping down, NMOS below it with their wiring rising. A
-# gate's PMOS and NMOS come in the same order in both rows. The final
-# stages, X1 and X2 come first in their rows, next to the port spines on
-# the left.
+# Each pair of rows faces one channel, PMOS above it and NMOS below. The
+# gates follow the signal from the enables and the decode to the latch, the
+# level shifters and the exchange drive, and a gate's PMOS and NMOS come in
+# the same order in both rows.
 #   upper row, lower row
 set pairs {
     {xsel_cap} {}
@@ -37,12 +36,12 @@ set pairs {
 }
 set ports {VDDD VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C}
 
-# Wider tracks and spines for the supplies and the switch gates
+# Wider lanes and spines for the supplies and the switch gates
 set wide {VDDD VMAX VSS P1 N1 N2S N2C}
 set device_gap 1.0
 set well_gap 2.0
 set row_gap 1.5
-set track_space 1.0
+set lane_space 1.0
 set spine_space 0.4
 
 proc um {args} {
@@ -220,7 +219,7 @@ proc draw {inst ox ymid toward} {
 # Both rows of a pair are placed left to right together, the one that lags
 # taking the next device. Each device is moved right until none of its
 # stubs comes within reach of a stub of the other row, unless both are on
-# one net and in line, so the channel's tracks carry no order between the
+# one net and in line, so the channel's lanes carry no order between the
 # rows.
 proc pair {upper lower} {
     global devices device_gap well_gap
@@ -299,7 +298,7 @@ foreach {upper lower} $pairs {
 
 # SPINES
 # Vertical Metal2 left of the rows for every net that reaches more than
-# one channel. Other ports are labelled on their tracks.
+# one channel. Other ports are labelled on their lanes.
 set count {}
 foreach layout $layouts {
     foreach net [dict keys [lindex $layout 4]] {dict incr count $net}
@@ -318,7 +317,7 @@ foreach net [lreverse $order] {
 # TRACKS
 # Nets share a lane where their spans leave room, taken left edge first
 proc tracks {nets pull} {
-    global spine wide track_space
+    global spine wide lane_space
     set spans {}
     dict for {net xs} $nets {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
@@ -387,11 +386,11 @@ foreach layout $layouts {
 
     # Tracks
     lassign [tracks $nets $pull] lanes widths
-    set y [expr {$edge - 0.34 - $track_space}]
+    set y [expr {$edge - 0.34 - $lane_space}]
     set levels {}
     foreach width $widths {
         lappend levels [expr {$y - $width / 2.0}]
-        set y [expr {$y - $width - $track_space}]
+        set y [expr {$y - $width - $lane_space}]
     }
     set y [expr {$y - 0.5}]
 
@@ -419,10 +418,10 @@ foreach layout $layouts {
 # WIRING
 set vias {m1 via1 m3 via2}
 proc lane {levels widths level layer} {
-    global track_space
+    global lane_space
     set y [lindex $levels $level]
     if {$layer eq "m1"} {
-        set y [expr {$y - [lindex $widths $level] / 2.0 - $track_space / 2.0}]
+        set y [expr {$y - [lindex $widths $level] / 2.0 - $lane_space / 2.0}]
     }
     return $y
 }
@@ -437,7 +436,7 @@ foreach channel $channels {
         cut via1 [expr {$x1 + 0.3}] [expr {$edge + $toward * 0.09}]
     }
 
-    # Stubs on Metal2 to their tracks
+    # Stubs on Metal2 to their lanes
     foreach stub $stubs {
         lassign $stub net xstub yfar
         lassign [dict get $lanes $net] level - - layer
