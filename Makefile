@@ -24,10 +24,11 @@ $(VVP): rtl/warvolt_logic.sv
 MAGIC := magic -dnull -noconsole \
 	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SWITCHES := $(BUILD)/layout/warvolt_switches.gds
+DRIVER := $(BUILD)/layout/warvolt_driver.gds
 MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
 MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
 
-layout: $(SWITCHES) $(MIM_UNIT)
+layout: $(SWITCHES) $(DRIVER) $(MIM_UNIT)
 
 # The simulated switches: Magic's extraction with its fingers merged back
 # into the schematic's seven devices, every extracted capacitor kept
@@ -47,6 +48,11 @@ $(SWITCHES): layout/warvolt_switches.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
+$(DRIVER): layout/warvolt_driver.tcl spice/warvolt_driver.spice
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
 $(MIM_UNIT): layout/warvolt_mim_unit.tcl
 	rm -rf $(dir $@)
 	$(MAGIC) $< </dev/null
@@ -59,16 +65,19 @@ mim_unit: $(MIM_UNIT)
 	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
 	@sed -n '/^Plate to substrate/,/^C of one unit/p' $(MIM_LOG)
 
-# Picture of the switch layout for the documents, drawn by KLayout in batch
+# Pictures of the switch and driver layouts for the documents, drawn by
+# KLayout in batch
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-
-picture: $(SWITCHES)
-	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
-	view = lay.LayoutView(); view.load_layout("$<"); \
+PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	view = lay.LayoutView(); view.load_layout("$(1)"); \
 	view.load_layer_props("$(LAYER_PROPERTIES)"); \
 	view.max_hier(); view.zoom_fit(); \
-	view.save_image("doc/warvolt_switches.png", 1000, 620)'
+	view.save_image("$(2)", 1000, $(3))'
+
+picture: $(SWITCHES) $(DRIVER)
+	$(call PICTURE,$(SWITCHES),doc/warvolt_switches.png,620)
+	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,340)
 
 clean:
 	rm -rf $(BUILD)
