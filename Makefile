@@ -25,9 +25,10 @@ MAGIC := magic -dnull -noconsole \
 	-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SWITCHES := $(BUILD)/layout/warvolt_switches.gds
 MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
+BIAS_AMP := $(BUILD)/layout/warvolt_bias_amp.gds
 MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
 
-layout: $(SWITCHES) $(MIM_UNIT)
+layout: $(SWITCHES) $(MIM_UNIT) $(BIAS_AMP)
 
 # The simulated switches: Magic's extraction with its fingers merged back
 # into the schematic's seven devices, every extracted capacitor kept
@@ -43,6 +44,11 @@ $(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switche
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_switches.spice $@ spice/warvolt_switches.spice
 
 $(SWITCHES): layout/warvolt_switches.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(BIAS_AMP): layout/warvolt_bias_amp.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
