@@ -26,9 +26,10 @@ MAGIC := magic -dnull -noconsole \
 SWITCHES := $(BUILD)/layout/warvolt_switches.gds
 MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
 BIAS_AMP := $(BUILD)/layout/warvolt_bias_amp.gds
+PULSE := $(BUILD)/layout/warvolt_pulse.gds
 MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
 
-layout: $(SWITCHES) $(MIM_UNIT) $(BIAS_AMP)
+layout: $(SWITCHES) $(MIM_UNIT) $(BIAS_AMP) $(PULSE)
 
 # The simulated switches: Magic's extraction with its fingers merged back
 # into the schematic's seven devices, every extracted capacitor kept
@@ -49,6 +50,11 @@ $(SWITCHES): layout/warvolt_switches.tcl
 	test -s $@
 
 $(BIAS_AMP): layout/warvolt_bias_amp.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(PULSE): layout/warvolt_pulse.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@

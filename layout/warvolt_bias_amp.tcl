@@ -79,6 +79,7 @@ proc make {device w l nf} {
     }
     lassign [extent $cell $contact] cx1 cy1 cx2 cy2
     lassign [extent $cell pc [list -500 $cy2 500 500]] px1 py1 px2 py2
+    lassign [extent $cell pc [list -500 -500 500 $cy1]] qx1 qy1 qx2 qy2
     load $cell
     select top cell
     lassign [box values] bx1 by1 bx2 by2
@@ -89,6 +90,7 @@ proc make {device w l nf} {
     return [dict create cell $cell half $half \
         first [expr {$cx1 + 0.08}] last [expr {$cx2 - 0.08}] gate_x $px1 \
         gate_low [expr {$py1 - 0.025 - $dy}] gate_high [expr {$py2 + 0.025 - $dy}] \
+        foot [list [expr {$qx1 - 0.175}] [expr {$qy1 - 0.025 - $dy}] [expr {$qx2 + 0.175}] [expr {$qy2 + 0.025 - $dy}]] \
         ring [expr {($ry1 + $ry2) / 2.0 - $dy}] left $bx1 right $bx2 \
         low [expr {$by1 - $dy}] high [expr {$by2 - $dy}] dy $dy]
 }
@@ -124,6 +126,8 @@ proc place {top inst shape nf strips gate bulk x0 y0} {
     set gx [expr {$first - 0.6}]
     rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $gate_low}] [expr {$ox + $gate_x + 0.1}] [expr {$y0 + $gate_high}]
     via via1 $gx [expr {$y0 + ($gate_low + $gate_high) / 2.0}]
+    lassign $foot fx1 fy1 fx2 fy2
+    rect metal1 [expr {$ox + $fx1}] [expr {$y0 + $fy1}] [expr {$ox + $fx2}] [expr {$y0 + $fy2}]
     lappend risers [list $gate $gx [expr {$y0 + $gate_low - 0.1}]]
 
     # Guard ring

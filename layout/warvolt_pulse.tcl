@@ -1,0 +1,435 @@
+# Run from the project root, as in the Makefile's layout target
+set out build/layout
+file mkdir $out
+cd $out
+load warvolt_pulse -silent
+tech unlock *
+box values 0 0 0 0
+
+# DEVICES
+# The schematic's devices with their total width. Even diffusion strips carry
+# the source and odd ones the drain.
+#   name device w l nf drain gate source bulk
+set devices {
+    xeninvn sg13_lv_nmos 0.15 0.13 1 ENB EN VSS VSS
+    xeninvp sg13_lv_pmos 0.3 0.13 1 ENB EN VDDD VDDD
+    xpboff sg13_lv_pmos 0.3 0.13 1 PB EN VDDD VDDD
+    xnboff sg13_lv_nmos 0.3 0.13 1 NB ENB VSS VSS
+    xdivhi sg13_lv_pmos 0.15 10 1 MID MID VDDD VDDD
+    xdivlo sg13_lv_pmos 0.15 10 1 DIVB DIVB MID MID
+    xdiven sg13_lv_nmos 0.3 0.13 1 DIVB EN VSS VSS
+    xmref sg13_lv_pmos 1.2 0.5 1 REP PB VDDD VDDD
+    xmnb sg13_lv_pmos 0.6 0.5 1 NB PB VDDD VDDD
+    xnbd sg13_lv_nmos 1 1 1 NB NB VSS VSS
+    xmnc sg13_lv_pmos 0.6 0.5 1 NC PB VDDD VDDD
+    xncd sg13_lv_nmos 0.3 1 2 NC NC VSS VSS
+    xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD
+    xsudn sg13_lv_nmos 4 1 1 KICK NB VSS VSS
+    xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS
+    xs1p sg13_lv_pmos 2 0.5 1 S1P PB VDDD VDDD
+    xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD
+    xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS
+    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS
+    xr1p sg13_lv_pmos 0.3 0.13 1 T1 S1 VDDD VDDD
+    xr1n sg13_lv_nmos 0.15 0.13 1 T1 S1 VSS VSS
+    xs2p sg13_lv_pmos 4 0.5 2 S2P PB VDDD VDDD
+    xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD
+    xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS
+    xs2n sg13_lv_nmos 1.2 1 8 S2N NC VSS VSS
+    xr2p sg13_lv_pmos 0.3 0.13 1 T2 S2 VDDD VDDD
+    xr2n sg13_lv_nmos 0.15 0.13 1 T2 S2 VSS VSS
+    xa0n1 sg13_lv_nmos 0.2 0.13 1 A0B D0 a0m VSS
+    xa0n2 sg13_lv_nmos 0.2 0.13 1 a0m VDDD VSS VSS
+    xa0p1 sg13_lv_pmos 0.25 0.13 1 A0B D0 VDDD VDDD
+    xa0p2 sg13_lv_pmos 0.25 0.13 1 A0B VDDD VDDD VDDD
+    xa1n1 sg13_lv_nmos 0.2 0.13 1 A1B D1 a1m VSS
+    xa1n2 sg13_lv_nmos 0.2 0.13 1 a1m EN VSS VSS
+    xa1p1 sg13_lv_pmos 0.25 0.13 1 A1B D1 VDDD VDDD
+    xa1p2 sg13_lv_pmos 0.25 0.13 1 A1B EN VDDD VDDD
+    xa2n1 sg13_lv_nmos 0.2 0.13 1 A2B D2 a2m VSS
+    xa2n2 sg13_lv_nmos 0.2 0.13 1 a2m EN VSS VSS
+    xa2p1 sg13_lv_pmos 0.25 0.13 1 A2B D2 VDDD VDDD
+    xa2p2 sg13_lv_pmos 0.25 0.13 1 A2B EN VDDD VDDD
+    xo0n sg13_lv_nmos 0.5 0.13 1 PHD A0B VSS VSS
+    xo0p sg13_lv_pmos 1 0.13 1 PHD A0B VDDD VDDD
+    xo1n sg13_lv_nmos 0.5 0.13 1 SLOT1 A1B VSS VSS
+    xo1p sg13_lv_pmos 1 0.13 1 SLOT1 A1B VDDD VDDD
+    xo2n1 sg13_lv_nmos 0.5 0.13 1 SLOT2 A2B VSS VSS
+    xo2n2 sg13_lv_nmos 0.5 0.13 1 SLOT2 SLOT1 VSS VSS
+    xo2p1 sg13_lv_pmos 2 0.13 1 o2m SLOT1 VDDD VDDD
+    xo2p2 sg13_lv_pmos 2 0.13 1 SLOT2 A2B o2m VDDD
+}
+
+# XOR2, drawn once for each instance below. Nets other than the pins and the
+# supplies are local to the instance.
+set xor_devices {
+    xn0 sg13_lv_nmos 0.15 0.13 1 n1 A VSS VSS
+    xn1 sg13_lv_nmos 0.15 0.13 1 n1 B VSS VSS
+    xp0 sg13_lv_pmos 0.3 0.13 1 n6 A VDDD VDDD
+    xp1 sg13_lv_pmos 0.3 0.13 1 n1 B n6 VDDD
+    xn4 sg13_lv_nmos 0.22 0.13 1 n3 A VSS VSS
+    xn3 sg13_lv_nmos 0.22 0.13 1 X B n3 VSS
+    xn2 sg13_lv_nmos 0.22 0.13 1 X n1 VSS VSS
+    xp2 sg13_lv_pmos 0.34 0.13 1 n5 A VDDD VDDD
+    xp4 sg13_lv_pmos 0.34 0.13 1 n5 B VDDD VDDD
+    xp3 sg13_lv_pmos 0.34 0.13 1 X n1 n5 VDDD
+}
+#   instance X A B
+set xors {
+    xx0 D0 PH VSS
+    xx1 D1 PH T1
+    xx2 D2 T1 T2
+}
+
+# Replica string: units of series NMOS with their gates on VDDD, each unit
+# one generated device whose inner strips are left open
+set replica {units 8 series 7 w 0.15 l 0.3 top REP bottom VSS}
+
+# Rows from the bottom. A name xx0/* stands for that XOR's devices and
+# xrep for the replica units.
+set floorplan {
+    {xnbd xncd xs1n xs2n xsudn xsuen}
+    {xmref xmnb xmnc xs1p xs2p xsuup}
+    {xrep}
+    {xs1pw xs1nw xr1p xr1n xs2pw xs2nw xr2p xr2n}
+    {xeninvn xeninvp xpboff xnboff xdiven xdivhi xdivlo}
+    {xx0/* xx1/*}
+    {xx2/* xa0n1 xa0n2 xa0p1 xa0p2}
+    {xa1n1 xa1n2 xa1p1 xa1p2 xa2n1 xa2n2 xa2p1 xa2p2}
+    {xo0n xo0p xo1n xo1p xo2n1 xo2n2 xo2p1 xo2p2}
+}
+
+# Capacitors to the right of the trunks, top plate first
+#   name size top bottom
+set caps {
+    xcnb 11.5 NB VSS
+    xcnc 11.5 NC VSS
+    xc1 1.45 S1 VSS
+    xc2 1.45 S2 VSS
+}
+
+set ports {VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK}
+
+# Track and trunk pitch
+set track_pitch 0.5
+set trunk_width 0.3
+set trunk_pitch 0.8
+
+# Expand the tables into rows of {inst device w l nf strips gate bulk}, with
+# the width of one finger
+proc entry {inst device w l nf drain gate source bulk} {
+    set strips {}
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        lappend strips [expr {$strip % 2 ? $drain : $source}]
+    }
+    return [list $inst $device [expr {$w / $nf}] $l $nf $strips $gate $bulk]
+}
+
+set table {}
+foreach {inst device w l nf drain gate source bulk} $devices {
+    dict set table $inst [entry $inst $device $w $l $nf $drain $gate $source $bulk]
+}
+foreach {xor x a b} $xors {
+    set pins [dict create X $x A $a B $b VDDD VDDD VSS VSS]
+    foreach {inst device w l nf drain gate source bulk} $xor_devices {
+        set nets {}
+        foreach net [list $drain $gate $source] {
+            if {[dict exists $pins $net]} {
+                lappend nets [dict get $pins $net]
+            } else {
+                lappend nets ${xor}_$net
+            }
+        }
+        dict set table $xor/$inst [entry ${xor}_$inst $device $w $l $nf {*}$nets $bulk]
+    }
+}
+dict with replica {
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        set strips [list [expr {$unit == 1 ? $top : "R[expr {$unit - 1}]"}]]
+        for {set strip 1} {$strip < $series} {incr strip} {lappend strips -}
+        lappend strips [expr {$unit == $units ? $bottom : "R$unit"}]
+        dict set table xrep/$unit [list xrep$unit sg13_lv_nmos $w $l $series $strips VDDD VSS]
+    }
+}
+
+set rows {}
+foreach names $floorplan {
+    set row {}
+    foreach name $names {
+        if {$name eq "xrep"} {set name xrep/*}
+        foreach key [dict keys $table $name] {
+            lappend row {*}[dict get $table $key]
+        }
+    }
+    lappend rows $row
+}
+
+proc um {args} {
+    set values {}
+    foreach value $args {lappend values [format %.3fum $value]}
+    return $values
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[um $x1 $y1 $x2 $y2]
+    paint $layer
+}
+
+# Bounding box of one layer of a generated cell, inside a window
+proc extent {cell layer {window {-500 -500 500 500}}} {
+    load $cell
+    select clear
+    box values {*}[um {*}$window]
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    return $bounds
+}
+
+# A via of one cut with its two metals, centred on x y
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# DEVICE CELLS
+# Every terminal leaves its device on a vertical Metal2 riser: the gate at the
+# left end of its top contact, each strip from its contact, and the guard ring
+# from its top side to the right of the strips. The strips' Metal1 is grown
+# to the kit's minimum area, and the gate contact is moved out to keep
+# Metal1 spacing from it.
+proc make {device w l nf} {
+    set half [expr {max($w / 2.0, 0.18)}]
+    set reach [expr {$half - $w / 2.0 + 0.32}]
+    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 \
+        guard 1 conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 \
+        viagr 0 gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
+    if {$device eq "sg13_lv_pmos"} {
+        set contact pdiffc
+    } else {
+        set contact ndiffc
+    }
+    lassign [extent $cell $contact] cx1 cy1 cx2 cy2
+    lassign [extent $cell pc [list -500 $cy2 500 500]] px1 py1 px2 py2
+    lassign [extent $cell pc [list -500 -500 500 $cy1]] qx1 qy1 qx2 qy2
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    lassign [extent $cell metal1 [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]] - ry1 - ry2
+
+    # About the centre of the contacts
+    set dy [expr {($cy1 + $cy2) / 2.0}]
+    return [dict create cell $cell half $half \
+        first [expr {$cx1 + 0.08}] last [expr {$cx2 - 0.08}] gate_x $px1 \
+        gate_low [expr {$py1 - 0.025 - $dy}] gate_high [expr {$py2 + 0.025 - $dy}] \
+        foot [list [expr {$qx1 - 0.175}] [expr {$qy1 - 0.025 - $dy}] [expr {$qx2 + 0.175}] [expr {$qy2 + 0.025 - $dy}]] \
+        ring [expr {($ry1 + $ry2) / 2.0 - $dy}] left $bx1 right $bx2 \
+        low [expr {$by1 - $dy}] high [expr {$by2 - $dy}] dy $dy]
+}
+
+# Place a device with its left edge at x0 and its contacts centred on y0.
+# Returns its right edge and its risers as {net x y}.
+proc place {top inst shape nf strips gate bulk x0 y0} {
+    dict with shape {}
+    set ox [expr {$x0 - $left}]
+    load $top
+    box values {*}[um $ox [expr {$y0 - $dy}] $ox [expr {$y0 - $dy}]]
+    getcell $cell child 0 0
+    identify $inst
+
+    set first [expr {$ox + $first}]
+    set last [expr {$ox + $last}]
+    set pitch [expr {($last - $first) / $nf}]
+    set risers {}
+
+    # Strips
+    set index 0
+    foreach net $strips {
+        set x [expr {$first + $index * $pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y0 - $half}] [expr {$x + 0.13}] [expr {$y0 + $half}]
+        if {$net ne "-"} {
+            via via1 $x $y0
+            lappend risers [list $net $x [expr {$y0 - 0.15}]]
+        }
+        incr index
+    }
+
+    # Gate
+    set gx [expr {$first - 0.6}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $gate_low}] [expr {$ox + $gate_x + 0.1}] [expr {$y0 + $gate_high}]
+    via via1 $gx [expr {$y0 + ($gate_low + $gate_high) / 2.0}]
+    lassign $foot fx1 fy1 fx2 fy2
+    rect metal1 [expr {$ox + $fx1}] [expr {$y0 + $fy1}] [expr {$ox + $fx2}] [expr {$y0 + $fy2}]
+    lappend risers [list $gate $gx [expr {$y0 + $gate_low - 0.1}]]
+
+    # Guard ring
+    set rx [expr {$last + 0.6}]
+    set ry [expr {$y0 + $ring}]
+    rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
+    via via1 $rx $ry
+    lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
+
+    return [list [expr {$ox + $right}] $risers]
+}
+
+# Which nets need a trunk: ports, capacitor plates and nets on two rows
+set on_rows {}
+foreach row $rows {
+    set seen {}
+    foreach {inst device w l nf strips gate bulk} $row {
+        foreach net [concat $strips $gate $bulk] {
+            if {$net ne "-" && $net ni $seen} {lappend seen $net}
+        }
+    }
+    foreach net $seen {dict incr on_rows $net}
+}
+set trunk_nets $ports
+foreach {inst size top_net bottom_net} $caps {
+    lappend trunk_nets $top_net $bottom_net
+}
+dict for {net count} $on_rows {
+    if {$count > 1} {lappend trunk_nets $net}
+}
+set trunk_nets [lsort -unique $trunk_nets]
+
+# ROWS
+# Above each row a channel holds one horizontal Metal3 track per net, which
+# the risers reach through Via2.
+set cell_name warvolt_pulse
+set y 0.0
+set channels {}
+set right 0.0
+foreach row $rows {
+    set shapes {}
+    set low 0.0
+    set high 0.0
+    foreach {inst device w l nf strips gate bulk} $row {
+        set shape [make $device $w $l $nf]
+        lappend shapes $shape
+        set low [expr {min($low, [dict get $shape low])}]
+        set high [expr {max($high, [dict get $shape high])}]
+    }
+    set y0 [expr {$y - $low}]
+    set x 0.0
+    set previous ""
+    set risers {}
+    foreach {inst device w l nf strips gate bulk} $row shape $shapes {
+        if {$previous ne ""} {
+            set x [expr {$x + (($device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos") ? 2.0 : 1.0)}]
+        }
+        lassign [place $cell_name $inst $shape $nf $strips $gate $bulk $x $y0] x found
+        lappend risers {*}$found
+        set previous $device
+    }
+    set right [expr {max($right, $x)}]
+
+    # One track per net, in order of first use
+    set nets {}
+    foreach riser $risers {
+        set net [lindex $riser 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set base [expr {$y0 + $high + 0.6}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $base
+        set base [expr {$base + $track_pitch}]
+    }
+    lappend channels [list $tracks $risers]
+    set y [expr {$base + 1.0}]
+}
+set ymax $y
+
+# Trunk positions
+set x [expr {$right + 1.5}]
+foreach net $trunk_nets {
+    dict set trunk $net $x
+    set x [expr {$x + $trunk_pitch}]
+}
+set trunk_right $x
+
+# RISERS AND TRACKS
+load $cell_name
+foreach channel $channels {
+    lassign $channel tracks risers
+    dict for {net ty} $tracks {
+        set xs {}
+        foreach riser $risers {
+            lassign $riser rnet rx ry
+            if {$rnet ne $net} continue
+            rect metal2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] [expr {$ty + 0.15}]
+            via via2 $rx $ty
+            lappend xs $rx
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {[dict exists $trunk $net]} {
+            set tx [dict get $trunk $net]
+            set x2 [expr {$tx + 0.15}]
+            via via3 $tx $ty
+        }
+        rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+    }
+}
+
+# CAPACITORS
+# Each sits to the right of the trunks. A Metal5 bar joins the bottom plate
+# to its trunk, and the top plate reaches its own bar through TopMetal1 and a
+# TopVia1 pad left of the plate.
+set cap_left [expr {$trunk_right + 4.0}]
+set cap_y 0.0
+set bars {}
+foreach {inst size top_net bottom_net} $caps {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
+    set half [expr {$size / 2.0 + 0.6}]
+    set cx [expr {$cap_left + $half}]
+    set cy [expr {$cap_y + $half}]
+    load $cell_name
+    box values {*}[um $cx $cy $cx $cy]
+    getcell $cell child 0 0
+    identify $inst
+
+    # Below the generator's 2 um minimum its contact is too small for a
+    # Vmim cut, so one is drawn over the plate here.
+    if {$size < 2.0} {
+        rect mimcc [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + 0.6}] [expr {$cy + 0.6}]
+    }
+
+    # Bottom plate
+    set bar [expr {$cy - $half + 0.4}]
+    rect metal5 [expr {[dict get $trunk $bottom_net] - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
+    via via4 [dict get $trunk $bottom_net] $bar
+
+    # Top plate
+    set pad_x [expr {$cx - $half - 1.5}]
+    set pad_y [expr {$cy + $half - 1.2}]
+    rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
+    rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
+    rect metal5 [expr {[dict get $trunk $top_net] - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
+    via via4 [dict get $trunk $top_net] $pad_y
+
+    set cap_y [expr {$cap_y + 2 * $half + 2.5}]
+}
+set ymax [expr {max($ymax, $cap_y)}]
+
+# TRUNKS AND PORTS
+dict for {net tx} $trunk {
+    rect metal4 [expr {$tx - $trunk_width / 2.0}] -1.0 [expr {$tx + $trunk_width / 2.0}] $ymax
+}
+set index 1
+foreach net $ports {
+    set tx [dict get $trunk $net]
+    box values {*}[um [expr {$tx - $trunk_width / 2.0}] [expr {$ymax - 1.0}] [expr {$tx + $trunk_width / 2.0}] $ymax]
+    label $net c metal4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+# CHECK AND WRITE
+select top cell
+drc check
+drc catchup
+puts "drc: [drc listall count total]"
+gds write $cell_name.gds
+quit -noprompt
