@@ -111,7 +111,7 @@ set caps {
 set ports {VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK}
 
 # Track and trunk pitch
-set track_pitch 0.6
+set track_pitch 1.0
 set trunk_width 0.3
 set trunk_pitch 0.8
 
