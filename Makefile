@@ -35,7 +35,9 @@ layout: $(SWITCHES) $(MIM_UNIT) $(BIAS_AMP) $(PULSE)
 # into the schematic's seven devices, every extracted capacitor kept
 SWITCHES_NETLIST := $(BUILD)/layout/warvolt_switches.spice
 
-extracted: $(SWITCHES_NETLIST)
+PULSE_NETLIST := $(BUILD)/layout/warvolt_pulse.spice
+
+extracted: $(SWITCHES_NETLIST) $(PULSE_NETLIST)
 
 # signoff extract reads the configuration, which names this file as the
 # switches' netlist, so it runs on a copy without that line.
@@ -43,6 +45,13 @@ $(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switche
 	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract.toml
 	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_switches
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_switches.spice $@ spice/warvolt_switches.spice
+
+# The pulse generator's fingers merged the same way, so that the bias benches
+# can probe xmref and xncd by name
+$(PULSE_NETLIST): $(PULSE) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
+	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract.toml
+	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_pulse
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_pulse.spice $@ spice/warvolt_pulse.spice partial
 
 $(SWITCHES): layout/warvolt_switches.tcl
 	rm -f $@

@@ -5,13 +5,18 @@
 # device takes the name of the schematic device on the same nets, so that
 # benches can probe it by that name.
 #
-# Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice OUT.spice SCHEMATIC.spice
+# Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice OUT.spice SCHEMATIC.spice [partial]
+#
+# With partial, a cell whose schematic holds subcircuits is accepted: a
+# merged device with no top-level schematic device on its nets keeps its
+# extracted name, and lines other than transistors pass unchanged.
 
-lassign $argv input output schematic
-if {$input eq "" || $output eq "" || $schematic eq ""} {
-    puts stderr "usage: merge_fingers.tcl EXTRACTED.spice OUT.spice SCHEMATIC.spice"
+lassign $argv input output schematic mode
+if {$input eq "" || $output eq "" || $schematic eq "" || $mode ni {"" partial}} {
+    puts stderr "usage: merge_fingers.tcl EXTRACTED.spice OUT.spice SCHEMATIC.spice \[partial\]"
     exit 2
 }
+set partial [expr {$mode eq "partial"}]
 
 # SCHEMATIC NAMES
 set names [dict create]
@@ -48,11 +53,12 @@ set kept {}
 set devices [dict create]  ;# first drain net of each merged device
 set order {}
 foreach line $lines {
-    if {![regexp -nocase {^x\S+\s} $line]} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^x\S+\s} $line]
+            || ($partial && ![regexp {^sg13_(lv|hv)_[np]mos$} [lindex $words 5]])} {
         lappend kept $line
         continue
     }
-    set words [regexp -all -inline {\S+} $line]
     lassign $words name drain gate source bulk model
     set values [dict create]
     foreach word [lrange $words 6 end] {
@@ -72,6 +78,7 @@ foreach line $lines {
     if {![dict exists $devices $id]} {
         lappend order $id
         dict set devices $id $drain
+        dict set extracted $id $name
     }
     add fingers $id 1
     add width $id [si [dict get $values w]]
@@ -92,11 +99,14 @@ foreach line $kept {
             set source [lindex $pair [expr {[lindex $pair 0] eq $drain ? 1 : 0}]]
             set key [list $model [string toupper $gate] [string toupper $bulk] \
                 [lsort [list [string toupper $drain] [string toupper $source]]]]
-            if {![dict exists $names $key]} {
+            if {[dict exists $names $key]} {
+                set name [dict get $names $key]
+                dict unset names $key
+            } elseif {$partial} {
+                set name [dict get $extracted $id]
+            } else {
                 error "no schematic device on the nets of [lrange $id 0 4]"
             }
-            set name [dict get $names $key]
-            dict unset names $key
             set text [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
                 $name $drain $gate $source $bulk $model \
                 [expr {[dict get $width $id] * 1e6}] $length [expr {int([dict get $fingers $id])}] \
@@ -105,7 +115,7 @@ foreach line $kept {
             foreach {key value} $extra { append text " $key=$value" }
             puts $out $text
         }
-        if {[dict size $names] > 0} {
+        if {!$partial && [dict size $names] > 0} {
             error "schematic devices with no extracted fingers: [dict values $names]"
         }
     }
