@@ -7,31 +7,64 @@ tech unlock *
 box values 0 0 0 0
 
 # DEVICES
-# Rows run left to right, bottom row first. Strips lists the net of each
-# diffusion strip from the left, so nf fingers take nf + 1 nets.
-#   name device w l nf strips gate bulk
-set rows {
-    {
-        xkick sg13_lv_nmos 0.15 10 1 {TAIL VSS} KICK VSS
-        xtail sg13_lv_nmos 0.5 1 1 {TAIL VSS} NB VSS
-        xota1 sg13_lv_nmos 0.5 2 1 {TAIL PB} MID VSS
-        xota2 sg13_lv_nmos 0.5 2 1 {TAIL VDDD} REP VSS
-        xpbd sg13_lv_pmos 0.15 0.5 1 {VDDD PB} PB VDDD
-    }
+#   name device w l nf drain gate source bulk
+set devices {
+    xota1 sg13_lv_nmos 0.5 2 1 PB MID TAIL VSS
+    xota2 sg13_lv_nmos 0.5 2 1 VDDD REP TAIL VSS
+    xpbd sg13_lv_pmos 0.15 0.5 1 PB PB VDDD VDDD
+    xtail sg13_lv_nmos 0.5 1 1 TAIL NB VSS VSS
+    xkick sg13_lv_nmos 0.15 10 1 TAIL KICK VSS VSS
 }
 
-# Capacitors to the right of the trunks, top plate first
-#   name size top bottom
+# One channel, with the input pair side by side in the same orientation
+#   {row below} {row above}
+set floorplan {
+    {{xkick xtail xota1 xota2 xpbd} {}}
+}
+
+# Capacitors right of the trunks, top plate first
+#   name size top bottom channel offset
 set caps {
-    xcpb 32 VDDD PB
+    xcpb 32 VDDD PB - -
 }
 
 set ports {VDDD VSS MID REP NB KICK PB}
 
 # Track and trunk pitch
-set track_pitch 0.5
+set track_pitch 1.0
 set trunk_width 0.3
 set trunk_pitch 0.8
+
+# Expand the tables into rows of {inst device w l nf strips gate bulk}, with
+# the width of one finger
+proc entry {inst device w l nf drain gate source bulk} {
+    set strips {}
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        lappend strips [expr {$strip % 2 ? $drain : $source}]
+    }
+    return [list $inst $device [expr {$w / $nf}] $l $nf $strips $gate $bulk]
+}
+
+set table {}
+foreach {inst device w l nf drain gate source bulk} $devices {
+    dict set table $inst [entry $inst $device $w $l $nf $drain $gate $source $bulk]
+}
+
+set channels {}
+foreach pair $floorplan {
+    set rows {}
+    foreach names $pair {
+        set row {}
+        foreach name $names {
+            foreach key [dict keys $table $name] {
+                lappend row {*}[dict get $table $key]
+            }
+        }
+        lappend rows $row
+    }
+    lappend channels $rows
+}
+
 
 proc um {args} {
     set values {}
@@ -62,8 +95,9 @@ proc via {layer x y} {
 
 # DEVICE CELLS
 # Every terminal leaves its device on a vertical Metal2 riser: the gate at the
-# left end of its top contact, each strip from its contact, and the guard ring
-# from its top side to the right of the strips. The strips' Metal1 is grown
+# left end of a gate contact, each strip from its contact, and the guard ring
+# to the right of the strips. A device below its channel uses its top gate
+# contact and ring side, one above its channel the bottom ones. The strips' Metal1 is grown
 # to the kit's minimum area, and the gate contact is moved out to keep
 # Metal1 spacing from it.
 proc make {device w l nf} {
@@ -84,20 +118,40 @@ proc make {device w l nf} {
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     lassign [extent $cell metal1 [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]] - ry1 - ry2
+    lassign [extent $cell metal1 [list $bx1 $by1 $bx2 [expr {$qy1 - 0.1}]]] - sy1 - sy2
 
     # About the centre of the contacts
     set dy [expr {($cy1 + $cy2) / 2.0}]
     return [dict create cell $cell half $half \
         first [expr {$cx1 + 0.08}] last [expr {$cx2 - 0.08}] gate_x $px1 \
         gate_low [expr {$py1 - 0.025 - $dy}] gate_high [expr {$py2 + 0.025 - $dy}] \
+        head [list [expr {$px1 - 0.175}] [expr {$py1 - 0.025 - $dy}] [expr {$px2 + 0.175}] [expr {$py2 + 0.025 - $dy}]] \
         foot [list [expr {$qx1 - 0.175}] [expr {$qy1 - 0.025 - $dy}] [expr {$qx2 + 0.175}] [expr {$qy2 + 0.025 - $dy}]] \
-        ring [expr {($ry1 + $ry2) / 2.0 - $dy}] left $bx1 right $bx2 \
+        ring [expr {($ry1 + $ry2) / 2.0 - $dy}] \
+        ring_low [expr {($sy1 + $sy2) / 2.0 - $dy}] left $bx1 right $bx2 \
         low [expr {$by1 - $dy}] high [expr {$by2 - $dy}] dy $dy]
 }
 
+
+# A terminal below its channel rises on Metal2. One above its channel
+# drops on Metal4, so that it never meets the risers from below, and its
+# Metal2 and Metal3 stubs run up to reach the minimum area.
+proc terminal {net x y side} {
+    via via1 $x $y
+    if {$side > 0} {
+        return [list $net $x [expr {$y - 0.15}] metal2]
+    }
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
+    via via3 $x $y
+    return [list $net $x [expr {$y + 0.15}] metal4]
+}
+
 # Place a device with its left edge at x0 and its contacts centred on y0.
-# Returns its right edge and its risers as {net x y}.
-proc place {top inst shape nf strips gate bulk x0 y0} {
+# Its risers run up (side 1) or down (side -1). Returns its right edge and
+# its risers as {net x y}.
+proc place {top inst shape nf strips gate bulk x0 y0 side} {
     dict with shape {}
     set ox [expr {$x0 - $left}]
     load $top
@@ -116,138 +170,244 @@ proc place {top inst shape nf strips gate bulk x0 y0} {
         set x [expr {$first + $index * $pitch}]
         rect metal1 [expr {$x - 0.13}] [expr {$y0 - $half}] [expr {$x + 0.13}] [expr {$y0 + $half}]
         if {$net ne "-"} {
-            via via1 $x $y0
-            lappend risers [list $net $x [expr {$y0 - 0.15}]]
+            lappend risers [terminal $net $x $y0 $side]
         }
         incr index
     }
 
-    # Gate
+    # Gate pads
+    foreach pad [list $head $foot] {
+        lassign $pad fx1 fy1 fx2 fy2
+        rect metal1 [expr {$ox + $fx1}] [expr {$y0 + $fy1}] [expr {$ox + $fx2}] [expr {$y0 + $fy2}]
+    }
+    if {$side > 0} {
+        set low $gate_low
+        set high $gate_high
+        set edge $gate_x
+    } else {
+        set low $fy1
+        set high $fy2
+        set edge [expr {$fx1 + 0.175}]
+    }
     set gx [expr {$first - 0.6}]
-    rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $gate_low}] [expr {$ox + $gate_x + 0.1}] [expr {$y0 + $gate_high}]
-    via via1 $gx [expr {$y0 + ($gate_low + $gate_high) / 2.0}]
-    lassign $foot fx1 fy1 fx2 fy2
-    rect metal1 [expr {$ox + $fx1}] [expr {$y0 + $fy1}] [expr {$ox + $fx2}] [expr {$y0 + $fy2}]
-    lappend risers [list $gate $gx [expr {$y0 + $gate_low - 0.1}]]
+    set gy [expr {$y0 + ($low + $high) / 2.0}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $low}] [expr {$ox + $edge + 0.1}] [expr {$y0 + $high}]
+    lappend risers [terminal $gate $gx $gy $side]
 
     # Guard ring
     set rx [expr {$last + 0.6}]
-    set ry [expr {$y0 + $ring}]
+    set ry [expr {$y0 + ($side > 0 ? $ring : $ring_low)}]
     rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
-    via via1 $rx $ry
-    lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
+    lappend risers [terminal $bulk $rx $ry $side]
 
     return [list [expr {$ox + $right}] $risers]
 }
 
-# Which nets need a trunk: ports, capacitor plates and nets on two rows
-set on_rows {}
-foreach row $rows {
+proc spacing {device previous} {
+    if {$previous eq ""} {return 0.0}
+    if {$device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos"} {return 2.0}
+    return 1.0
+}
+
+# Which nets need a trunk: the plates of the capacitors right of the trunks
+# and nets on two channels. A port on one channel is labelled on its track.
+set on_channels {}
+foreach rows $channels {
     set seen {}
-    foreach {inst device w l nf strips gate bulk} $row {
-        foreach net [concat $strips $gate $bulk] {
-            if {$net ne "-" && $net ni $seen} {lappend seen $net}
+    foreach row $rows {
+        foreach {inst device w l nf strips gate bulk} $row {
+            foreach net [concat $strips $gate $bulk] {
+                if {$net ne "-" && $net ni $seen} {lappend seen $net}
+            }
         }
     }
-    foreach net $seen {dict incr on_rows $net}
+    foreach net $seen {dict incr on_channels $net}
 }
-set trunk_nets $ports
-foreach {inst size top_net bottom_net} $caps {
-    lappend trunk_nets $top_net $bottom_net
+set trunk_nets {}
+foreach {inst size top_net bottom_net channel offset} $caps {
+    if {$channel eq "-"} {lappend trunk_nets $top_net $bottom_net}
 }
-dict for {net count} $on_rows {
-    if {$count > 1} {lappend trunk_nets $net}
+dict for {net count} $on_channels {
+    if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
 }
 set trunk_nets [lsort -unique $trunk_nets]
 
 # ROWS
-# Above each row a channel holds one horizontal Metal3 track per net, which
-# the risers reach through Via2.
+# Both rows of a channel end at the same x, next to the trunks.
 set cell_name warvolt_bias_amp
-set y 0.0
-set channels {}
-set right 0.0
-foreach row $rows {
-    set shapes {}
-    set low 0.0
-    set high 0.0
-    foreach {inst device w l nf strips gate bulk} $row {
-        set shape [make $device $w $l $nf]
-        lappend shapes $shape
-        set low [expr {min($low, [dict get $shape low])}]
-        set high [expr {max($high, [dict get $shape high])}]
-    }
-    set y0 [expr {$y - $low}]
-    set x 0.0
-    set previous ""
-    set risers {}
-    foreach {inst device w l nf strips gate bulk} $row shape $shapes {
-        if {$previous ne ""} {
-            set x [expr {$x + (($device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos") ? 2.0 : 1.0)}]
+set shapes {}
+set width 0.0
+foreach rows $channels {
+    foreach row $rows {
+        set x 0.0
+        set previous ""
+        foreach {inst device w l nf strips gate bulk} $row {
+            set shape [make $device $w $l $nf]
+            dict set shapes $inst $shape
+            set x [expr {$x + [spacing $device $previous] + [dict get $shape right] - [dict get $shape left]}]
+            set previous $device
         }
-        lassign [place $cell_name $inst $shape $nf $strips $gate $bulk $x $y0] x found
-        lappend risers {*}$found
-        set previous $device
+        set width [expr {max($width, $x)}]
     }
-    set right [expr {max($right, $x)}]
+}
 
-    # One track per net, in order of first use
-    set nets {}
-    foreach riser $risers {
-        set net [lindex $riser 0]
-        if {$net ni $nets} {lappend nets $net}
+set y 0.0
+set routes {}
+foreach rows $channels {
+    set risers {}
+    set side 1
+    set tops {}
+    foreach row $rows {
+        set low 0.0
+        set high 0.0
+        set x 0.0
+        set previous ""
+        foreach {inst device w l nf strips gate bulk} $row {
+            set shape [dict get $shapes $inst]
+            set low [expr {min($low, [dict get $shape low])}]
+            set high [expr {max($high, [dict get $shape high])}]
+            set x [expr {$x + [spacing $device $previous] + [dict get $shape right] - [dict get $shape left]}]
+            set previous $device
+        }
+        if {$side > 0} {
+            set y0 [expr {$y - $low}]
+            set base [expr {$y0 + $high + 0.6}]
+        } else {
+            set y0 [expr {$y + 0.6 - $low}]
+        }
+        if {$side < 0 || $row ne ""} {
+            set x [expr {$width - $x}]
+            set previous ""
+            foreach {inst device w l nf strips gate bulk} $row {
+                set x [expr {$x + [spacing $device $previous]}]
+                lassign [place $cell_name $inst [dict get $shapes $inst] $nf $strips $gate $bulk $x $y0 $side] x found
+                lappend risers {*}$found
+                set previous $device
+            }
+        }
+        if {$side > 0} {
+            # One track per net, in order of first use
+            set nets {}
+            foreach riser $risers {
+                set net [lindex $riser 0]
+                if {$net ni $nets} {lappend nets $net}
+            }
+            set next [llength $risers]
+            set following [lindex $rows 1]
+            foreach {inst device w l nf strips gate bulk} $following {
+                foreach net [concat $strips $gate $bulk] {
+                    if {$net ne "-" && $net ni $nets} {lappend nets $net}
+                }
+            }
+            set tracks {}
+            foreach net $nets {
+                dict set tracks $net $base
+                set base [expr {$base + $track_pitch}]
+            }
+            set y [expr {$base - $track_pitch + 0.1}]
+            set side -1
+        } else {
+            set y [expr {$y0 + $high + 1.0}]
+        }
     }
-    set base [expr {$y0 + $high + 0.6}]
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net $base
-        set base [expr {$base + $track_pitch}]
-    }
-    lappend channels [list $tracks $risers]
-    set y [expr {$base + 1.0}]
+    if {$side > 0} {set y [expr {$y0 + $high + 1.0}]}
+    lappend routes [list $tracks $risers]
 }
 set ymax $y
 
 # Trunk positions
-set x [expr {$right + 1.5}]
+set x [expr {$width + 1.5}]
 foreach net $trunk_nets {
     dict set trunk $net $x
     set x [expr {$x + $trunk_pitch}]
 }
 set trunk_right $x
 
+# CAPACITORS OVER CHANNELS
+# The plates reach their tracks through stacked vias beside the plate: the
+# bottom plate on a Metal5 tab to its right, the top plate through TopMetal1
+# and a TopVia1 pad to its left. Via4 keeps 0.81 um from the plate's MIM.
+proc stack {x y top} {
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    via via4 $x $y
+    if {$top} {
+        rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+set landings {}
+foreach {inst size top_net bottom_net channel offset} $caps {
+    if {$channel eq "-"} continue
+    lassign [lindex $routes $channel] tracks
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
+    set half [expr {$size / 2.0 + 0.6}]
+    set cx [expr {$width - $offset}]
+    set ty [dict get $tracks $top_net]
+    set by [dict get $tracks $bottom_net]
+    set cy [expr {($ty + $by) / 2.0}]
+    load $cell_name
+    box values {*}[um $cx $cy $cx $cy]
+    getcell $cell child 0 0
+    identify $inst
+    rect mimcc [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + 0.6}] [expr {$cy + 0.6}]
+
+    # Bottom plate
+    set bx [expr {$cx + $half + 0.6}]
+    rect metal5 $cx [expr {min($cy, $by) - 0.3}] [expr {$bx + 0.3}] [expr {max($cy, $by) + 0.3}]
+    stack $bx $by 0
+    lappend landings [list $bottom_net $bx $channel]
+
+    # Top plate
+    set tx [expr {$cx - $half - 1.0}]
+    rect metal6 [expr {$tx - 0.82}] [expr {min($cy, $ty) - 0.82}] $cx [expr {max($cy, $ty) + 0.82}]
+    stack $tx $ty 1
+    lappend landings [list $top_net $tx $channel]
+}
+
 # RISERS AND TRACKS
 load $cell_name
-foreach channel $channels {
-    lassign $channel tracks risers
+set index 0
+set spans {}
+foreach route $routes {
+    lassign $route tracks risers
     dict for {net ty} $tracks {
         set xs {}
         foreach riser $risers {
-            lassign $riser rnet rx ry
+            lassign $riser rnet rx ry layer
             if {$rnet ne $net} continue
-            rect metal2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] [expr {$ty + 0.15}]
-            via via2 $rx $ty
+            rect $layer [expr {$rx - 0.1}] [expr {min($ry, $ty - 0.15)}] [expr {$rx + 0.1}] [expr {max($ry, $ty + 0.15)}]
+            via [expr {$layer eq "metal2" ? "via2" : "via3"}] $rx $ty
             lappend xs $rx
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        foreach landing $landings {
+            lassign $landing lnet lx lchannel
+            if {$lnet eq $net && $lchannel == $index} {lappend xs $lx}
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
         if {[dict exists $trunk $net]} {
             set tx [dict get $trunk $net]
             set x2 [expr {$tx + 0.15}]
             via via3 $tx $ty
+            dict lappend spans $net $ty
         }
         rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        if {$net in $ports && ![dict exists $trunk $net]} {
+            dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
+        }
     }
+    incr index
 }
 
-# CAPACITORS
-# Each sits to the right of the trunks. A Metal5 bar joins the bottom plate
-# to its trunk, and the top plate reaches its own bar through TopMetal1 and a
-# TopVia1 pad left of the plate.
+# CAPACITORS RIGHT OF THE TRUNKS
+# A Metal5 bar joins the bottom plate to its trunk, and the top plate reaches
+# its own bar through TopMetal1 and a TopVia1 pad left of the plate.
 set cap_left [expr {$trunk_right + 4.0}]
 set cap_y 0.0
-set bars {}
-foreach {inst size top_net bottom_net} $caps {
+foreach {inst size top_net bottom_net channel offset} $caps {
+    if {$channel ne "-"} continue
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
     set half [expr {$size / 2.0 + 0.6}]
     set cx [expr {$cap_left + $half}]
@@ -261,6 +421,7 @@ foreach {inst size top_net bottom_net} $caps {
     set bar [expr {$cy - $half + 0.4}]
     rect metal5 [expr {[dict get $trunk $bottom_net] - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
     via via4 [dict get $trunk $bottom_net] $bar
+    dict lappend spans $bottom_net $bar
 
     # Top plate
     set pad_x [expr {$cx - $half - 1.5}]
@@ -269,20 +430,26 @@ foreach {inst size top_net bottom_net} $caps {
     rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
     rect metal5 [expr {[dict get $trunk $top_net] - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
     via via4 [dict get $trunk $top_net] $pad_y
+    dict lappend spans $top_net $pad_y
 
     set cap_y [expr {$cap_y + 2 * $half + 2.5}]
 }
-set ymax [expr {max($ymax, $cap_y)}]
 
 # TRUNKS AND PORTS
+# Each trunk spans its own tracks and bars only. Ports are labelled at its top.
 dict for {net tx} $trunk {
-    rect metal4 [expr {$tx - $trunk_width / 2.0}] -1.0 [expr {$tx + $trunk_width / 2.0}] $ymax
+    set ys [dict get $spans $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    if {$net in $ports} {set y2 [expr {max($y2, $y1 + 1.5)}]}
+    rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
+    dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
 }
 set index 1
 foreach net $ports {
-    set tx [dict get $trunk $net]
-    box values {*}[um [expr {$tx - $trunk_width / 2.0}] [expr {$ymax - 1.0}] [expr {$tx + $trunk_width / 2.0}] $ymax]
-    label $net c metal4
+    lassign [dict get $labels $net] layer x1 y1 x2 y2
+    box values {*}[um $x1 $y1 $x2 $y2]
+    label $net c $layer
     select area label
     port make $index
     select clear

@@ -82,7 +82,8 @@ set xors {
 }
 
 # Replica string: units of series NMOS with their gates on VDDD, each unit
-# one generated device whose inner strips are left open
+# one generated device whose inner strips are left open. The units are drawn
+# from the bottom of the string, so that its top ends on the right.
 set replica {units 8 series 7 w 0.15 l 0.3 top REP bottom VSS}
 
 
@@ -90,12 +91,14 @@ set replica {units 8 series 7 w 0.15 l 0.3 top REP bottom VSS}
 # serves the row below it and the row above it. A name xx0/* stands for that
 # XOR's devices and xrep for the replica units. The mirror devices share one
 # row in one orientation, and the delay cells face them across the channel.
+# The replica ends next to xmref, because every femtofarad on REP costs
+# phase margin in the bias loop.
 #   {row below} {row above}
 set floorplan {
-    {{xnbd xmref xmnb xncd xmnc xs1n xs1p xs2n xs2p} {xs1pw xs1nw xr1p xr1n xs2pw xs2nw xr2p xr2n}}
+    {{xrep xmref xnbd xmnb xncd xmnc xs1n xs1p xs2n xs2p} {xs1pw xs1nw xr1p xr1n xs2pw xs2nw xr2p xr2n}}
     {{xx1/* xx2/*} {xx0/* xa0n1 xa0n2 xa0p1 xa0p2}}
     {{xa1n1 xa1n2 xa1p1 xa1p2 xa2n1 xa2n2 xa2p1 xa2p2} {xo0n xo0p xo1n xo1p xo2n1 xo2n2 xo2p1 xo2p2}}
-    {{xeninvn xeninvp xpboff xnboff xdiven xdivhi xdivlo xsudn xsuen xsuup} {xrep}}
+    {{xeninvn xeninvp xpboff xnboff xdiven xdivhi xdivlo xsudn xsuen xsuup} {}}
 }
 
 # Capacitors, top plate first. The timing capacitors sit over their channel
@@ -144,10 +147,10 @@ foreach {xor x a b} $xors {
     }
 }
 dict with replica {
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        set strips [list [expr {$unit == 1 ? $top : "R[expr {$unit - 1}]"}]]
+    for {set unit $units} {$unit >= 1} {incr unit -1} {
+        set strips [list [expr {$unit == $units ? $bottom : "R$unit"}]]
         for {set strip 1} {$strip < $series} {incr strip} {lappend strips -}
-        lappend strips [expr {$unit == $units ? $bottom : "R$unit"}]
+        lappend strips [expr {$unit == 1 ? $top : "R[expr {$unit - 1}]"}]
         dict set table xrep/$unit [list xrep$unit sg13_lv_nmos $w $l $series $strips VDDD VSS]
     }
 }
@@ -312,8 +315,8 @@ proc spacing {device previous} {
     return 1.0
 }
 
-# Which nets need a trunk: ports, the plates of the capacitors right of the
-# trunks, and nets on two channels
+# Which nets need a trunk: the plates of the capacitors right of the trunks
+# and nets on two channels. A port on one channel is labelled on its track.
 set on_channels {}
 foreach rows $channels {
     set seen {}
@@ -326,7 +329,7 @@ foreach rows $channels {
     }
     foreach net $seen {dict incr on_channels $net}
 }
-set trunk_nets $ports
+set trunk_nets {}
 foreach {inst size top_net bottom_net channel offset} $caps {
     if {$channel eq "-"} {lappend trunk_nets $top_net $bottom_net}
 }
@@ -489,7 +492,7 @@ foreach route $routes {
             if {$lnet eq $net && $lchannel == $index} {lappend xs $lx}
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
         if {[dict exists $trunk $net]} {
             set tx [dict get $trunk $net]
             set x2 [expr {$tx + 0.15}]
@@ -497,6 +500,9 @@ foreach route $routes {
             dict lappend spans $net $ty
         }
         rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        if {$net in $ports && ![dict exists $trunk $net]} {
+            dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
+        }
     }
     incr index
 }
@@ -543,14 +549,13 @@ dict for {net tx} $trunk {
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     if {$net in $ports} {set y2 [expr {max($y2, $y1 + 1.5)}]}
     rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
-    dict set ends $net $y2
+    dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
 }
 set index 1
 foreach net $ports {
-    set tx [dict get $trunk $net]
-    set y2 [dict get $ends $net]
-    box values {*}[um [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
-    label $net c metal4
+    lassign [dict get $labels $net] layer x1 y1 x2 y2
+    box values {*}[um $x1 $y1 $x2 $y2]
+    label $net c $layer
     select area label
     port make $index
     select clear
