@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/logic/warvolt_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout extracted mim_unit picture typical unit test clean crossings timestep-case
+.PHONY: all logic layout extracted mim_unit picture picture-pulse typical unit test clean crossings timestep-case
 
 all: logic layout
 
@@ -90,6 +90,14 @@ picture: $(SWITCHES)
 	view.load_layer_props("$(LAYER_PROPERTIES)"); \
 	view.max_hier(); view.zoom_fit(); \
 	view.save_image("doc/warvolt_switches.png", 1000, 620)'
+
+# The same picture of the pulse generator
+picture-pulse: $(PULSE)
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	view = lay.LayoutView(); view.load_layout("$<"); \
+	view.load_layer_props("$(LAYER_PROPERTIES)"); \
+	view.max_hier(); view.zoom_fit(); \
+	view.save_image("doc/warvolt_pulse.png", 1000, 640)'
 
 clean:
 	rm -rf $(BUILD)
