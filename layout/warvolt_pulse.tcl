@@ -18,7 +18,7 @@ set devices {
     xdivhi sg13_lv_pmos 0.15 10 1 MID MID VDDD VDDD
     xdivlo sg13_lv_pmos 0.15 10 1 DIVB DIVB MID MID
     xdiven sg13_lv_nmos 0.3 0.13 1 DIVB EN VSS VSS
-    xmref sg13_lv_pmos 1.2 0.5 1 REP PB VDDD VDDD
+    xmref sg13_lv_nmos 2 1 2 REP NB VSS VSS
     xmnb sg13_lv_pmos 0.6 0.5 1 NB PB VDDD VDDD
     xnbd sg13_lv_nmos 1 1 1 NB NB VSS VSS
     xmnc sg13_lv_pmos 0.6 0.5 1 NC PB VDDD VDDD
@@ -26,16 +26,16 @@ set devices {
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD
     xsudn sg13_lv_nmos 4 1 1 KICK NB VSS VSS
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS
-    xs1p sg13_lv_pmos 2 0.5 1 S1P PB VDDD VDDD
+    xs1p sg13_lv_pmos 2.1 0.5 1 S1P PB VDDD VDDD
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS
-    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS
+    xs1n sg13_lv_nmos 1.8 1 12 S1N NC VSS VSS
     xr1p sg13_lv_pmos 0.3 0.13 1 T1 S1 VDDD VDDD
     xr1n sg13_lv_nmos 0.15 0.13 1 T1 S1 VSS VSS
-    xs2p sg13_lv_pmos 4 0.5 2 S2P PB VDDD VDDD
+    xs2p sg13_lv_pmos 4.4 0.5 2 S2P PB VDDD VDDD
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS
-    xs2n sg13_lv_nmos 1.2 1 8 S2N NC VSS VSS
+    xs2n sg13_lv_nmos 1.5 1 10 S2N NC VSS VSS
     xr2p sg13_lv_pmos 0.3 0.13 1 T2 S2 VDDD VDDD
     xr2n sg13_lv_nmos 0.15 0.13 1 T2 S2 VSS VSS
     xa0n1 sg13_lv_nmos 0.2 0.13 1 A0B D0 a0m VSS
@@ -81,11 +81,10 @@ set xors {
     xx2 D2 T1 T2
 }
 
-# Replica string: units of series NMOS with their gates on VDDD, each unit
-# one generated device whose inner strips are left open. The units are drawn
-# from the bottom of the string, so that its top ends on the right.
-set replica {units 8 series 7 w 0.15 l 0.3 top REP bottom VSS}
-
+# Replica string: units of series PMOS with their gates on VSS, each unit
+# one generated device whose inner strips are left open. Left is the VDDD
+# end, so that the REP end stands next to xmref.
+set replica {units 2 series 8 w 0.15 l 0.3 device sg13_lv_pmos gate VSS bulk VDDD left VDDD right REP}
 
 # Channels from the bottom. Each channel holds one Metal3 track per net and
 # serves the row below it and the row above it. A name xx0/* stands for that
@@ -147,11 +146,11 @@ foreach {xor x a b} $xors {
     }
 }
 dict with replica {
-    for {set unit $units} {$unit >= 1} {incr unit -1} {
-        set strips [list [expr {$unit == $units ? $bottom : "R$unit"}]]
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        set strips [list [expr {$unit == 1 ? $left : "R[expr {$unit - 1}]"}]]
         for {set strip 1} {$strip < $series} {incr strip} {lappend strips -}
-        lappend strips [expr {$unit == 1 ? $top : "R[expr {$unit - 1}]"}]
-        dict set table xrep/$unit [list xrep$unit sg13_lv_nmos $w $l $series $strips VDDD VSS]
+        lappend strips [expr {$unit == $units ? $right : "R$unit"}]
+        dict set table xrep/$unit [list xrep$unit $device $w $l $series $strips $gate $bulk]
     }
 }
 
@@ -449,7 +448,25 @@ foreach {inst size top_net bottom_net channel offset} $caps {
     lassign [lindex $routes $channel] tracks
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
     set half [expr {$size / 2.0 + 0.6}]
+
+    # Slide left until neither via stack meets a Metal4 drop
+    lassign [lindex $routes $channel] - risers
+    set drops {}
+    foreach riser $risers {
+        if {[lindex $riser 3] eq "metal4"} {lappend drops [lindex $riser 1]}
+    }
+    foreach landing $landings {lappend drops [lindex $landing 1]}
     set cx [expr {$width - $offset}]
+    while 1 {
+        set clear 1
+        foreach x $drops {
+            foreach stack_x [list [expr {$cx + $half + 0.6}] [expr {$cx - $half - 1.0}]] {
+                if {abs($x - $stack_x) < 0.6} {set clear 0}
+            }
+        }
+        if {$clear} break
+        set cx [expr {$cx - 0.1}]
+    }
     set ty [dict get $tracks $top_net]
     set by [dict get $tracks $bottom_net]
     set cy [expr {($ty + $by) / 2.0}]
