@@ -26,16 +26,16 @@ set devices {
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD
     xsudn sg13_lv_nmos 4 1 1 KICK NB VSS VSS
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS
-    xs1p sg13_lv_pmos 2.1 0.5 1 S1P PB VDDD VDDD
+    xs1p sg13_lv_pmos 2.05 0.5 1 S1P PB VDDD VDDD
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS
-    xs1n sg13_lv_nmos 1.8 1 12 S1N NC VSS VSS
+    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS
     xr1p sg13_lv_pmos 0.3 0.13 1 T1 S1 VDDD VDDD
     xr1n sg13_lv_nmos 0.15 0.13 1 T1 S1 VSS VSS
     xs2p sg13_lv_pmos 4.4 0.5 2 S2P PB VDDD VDDD
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS
-    xs2n sg13_lv_nmos 1.5 1 10 S2N NC VSS VSS
+    xs2n sg13_lv_nmos 1.35 1 9 S2N NC VSS VSS
     xr2p sg13_lv_pmos 0.3 0.13 1 T2 S2 VDDD VDDD
     xr2n sg13_lv_nmos 0.15 0.13 1 T2 S2 VSS VSS
     xa0n1 sg13_lv_nmos 0.2 0.13 1 A0B D0 a0m VSS
@@ -46,16 +46,16 @@ set devices {
     xa1n2 sg13_lv_nmos 0.2 0.13 1 a1m EN VSS VSS
     xa1p1 sg13_lv_pmos 0.25 0.13 1 A1B D1 VDDD VDDD
     xa1p2 sg13_lv_pmos 0.25 0.13 1 A1B EN VDDD VDDD
-    xa2n1 sg13_lv_nmos 0.2 0.13 1 A2B D2 a2m VSS
-    xa2n2 sg13_lv_nmos 0.2 0.13 1 a2m EN VSS VSS
-    xa2p1 sg13_lv_pmos 0.25 0.13 1 A2B D2 VDDD VDDD
-    xa2p2 sg13_lv_pmos 0.25 0.13 1 A2B EN VDDD VDDD
+    xa2n1 sg13_lv_nmos 0.15 0.13 1 A2B D2 a2m VSS
+    xa2n2 sg13_lv_nmos 0.15 0.13 1 a2m EN VSS VSS
+    xa2p1 sg13_lv_pmos 0.2 0.13 1 A2B D2 VDDD VDDD
+    xa2p2 sg13_lv_pmos 0.2 0.13 1 A2B EN VDDD VDDD
     xo0n sg13_lv_nmos 0.5 0.13 1 PHD A0B VSS VSS
     xo0p sg13_lv_pmos 1 0.13 1 PHD A0B VDDD VDDD
     xo1n sg13_lv_nmos 0.5 0.13 1 SLOT1 A1B VSS VSS
     xo1p sg13_lv_pmos 1 0.13 1 SLOT1 A1B VDDD VDDD
-    xo2n1 sg13_lv_nmos 0.5 0.13 1 SLOT2 A2B VSS VSS
-    xo2n2 sg13_lv_nmos 0.5 0.13 1 SLOT2 SLOT1 VSS VSS
+    xo2n1 sg13_lv_nmos 0.3 0.13 1 SLOT2 A2B VSS VSS
+    xo2n2 sg13_lv_nmos 0.3 0.13 1 SLOT2 SLOT1 VSS VSS
     xo2p1 sg13_lv_pmos 2 0.13 1 o2m SLOT1 VDDD VDDD
     xo2p2 sg13_lv_pmos 2 0.13 1 SLOT2 A2B o2m VDDD
 }
@@ -65,14 +65,14 @@ set devices {
 set xor_devices {
     xn0 sg13_lv_nmos 0.15 0.13 1 n1 A VSS VSS
     xn1 sg13_lv_nmos 0.15 0.13 1 n1 B VSS VSS
-    xp0 sg13_lv_pmos 0.3 0.13 1 n6 A VDDD VDDD
-    xp1 sg13_lv_pmos 0.3 0.13 1 n1 B n6 VDDD
-    xn4 sg13_lv_nmos 0.22 0.13 1 n3 A VSS VSS
-    xn3 sg13_lv_nmos 0.22 0.13 1 X B n3 VSS
-    xn2 sg13_lv_nmos 0.22 0.13 1 X n1 VSS VSS
-    xp2 sg13_lv_pmos 0.34 0.13 1 n5 A VDDD VDDD
-    xp4 sg13_lv_pmos 0.34 0.13 1 n5 B VDDD VDDD
-    xp3 sg13_lv_pmos 0.34 0.13 1 X n1 n5 VDDD
+    xp0 sg13_lv_pmos 0.22 0.13 1 n6 A VDDD VDDD
+    xp1 sg13_lv_pmos 0.22 0.13 1 n1 B n6 VDDD
+    xn4 sg13_lv_nmos 0.15 0.13 1 n3 A VSS VSS
+    xn3 sg13_lv_nmos 0.15 0.13 1 X B n3 VSS
+    xn2 sg13_lv_nmos 0.15 0.13 1 X n1 VSS VSS
+    xp2 sg13_lv_pmos 0.22 0.13 1 n5 A VDDD VDDD
+    xp4 sg13_lv_pmos 0.22 0.13 1 n5 B VDDD VDDD
+    xp3 sg13_lv_pmos 0.22 0.13 1 X n1 n5 VDDD
 }
 #   instance X A B
 set xors {
