@@ -100,6 +100,9 @@ set floorplan {
     {{xeninvn xeninvp xpboff xnboff xdiven xdivhi xdivlo xsudn xsuen xsuup} {}}
 }
 
+# Nets of the slot path, whose tracks stand nearest their devices
+set slot_path {S1 S2 T1 T2 PH D0 D1 D2 A0B A1B A2B SLOT1 SLOT2 PHD S1P S1N S2P S2N}
+
 # Capacitors, top plate first. The timing capacitors sit over their channel
 # at an offset from its right end; the others stand right of the trunks.
 #   name size top bottom channel offset
@@ -308,6 +311,16 @@ proc place {top inst shape nf strips gate bulk x0 y0 side} {
     return [list [expr {$ox + $right}] $risers]
 }
 
+# Order of tracks, the slot path's nets first
+proc slot_first {a b} {
+    global slot_path
+    set ia [lsearch $slot_path $a]
+    set ib [lsearch $slot_path $b]
+    if {$ia < 0} {set ia 99}
+    if {$ib < 0} {set ib 99}
+    return [expr {$ia - $ib}]
+}
+
 proc spacing {device previous} {
     if {$previous eq ""} {return 0.0}
     if {$device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos"} {return 2.0}
@@ -391,19 +404,31 @@ foreach rows $channels {
             }
         }
         if {$side > 0} {
-            # One track per net, in order of first use
-            set nets {}
+            # One track per net. Nets of the row below only come first and
+            # those of the row above only last, with the shared ones between,
+            # and the slot path's nets stand nearest their row.
+            set below {}
             foreach riser $risers {
                 set net [lindex $riser 0]
-                if {$net ni $nets} {lappend nets $net}
+                if {$net ni $below} {lappend below $net}
             }
-            set next [llength $risers]
-            set following [lindex $rows 1]
-            foreach {inst device w l nf strips gate bulk} $following {
+            set above {}
+            foreach {inst device w l nf strips gate bulk} [lindex $rows 1] {
                 foreach net [concat $strips $gate $bulk] {
-                    if {$net ne "-" && $net ni $nets} {lappend nets $net}
+                    if {$net ne "-" && $net ni $above} {lappend above $net}
                 }
             }
+            set low_nets {}
+            set shared {}
+            set high_nets {}
+            foreach net $below {
+                if {$net in $above} {lappend shared $net} else {lappend low_nets $net}
+            }
+            foreach net $above {
+                if {$net ni $below} {lappend high_nets $net}
+            }
+            set nets [concat [lsort -command slot_first $low_nets] $shared \
+                [lreverse [lsort -command slot_first $high_nets]]]
             set tracks {}
             foreach net $nets {
                 dict set tracks $net $base
