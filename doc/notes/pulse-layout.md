@@ -2,25 +2,26 @@
 
 The two leaves of the edge-pulse generator are drawn by layout/warvolt_bias_amp.tcl and layout/warvolt_pulse.tcl in Magic from the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim generators. `make layout` builds both into build/layout/, and `make extracted` merges the pulse generator's fingers back into the schematic's devices (scripts/merge_fingers.tcl in its partial mode), so that the bias benches can still probe xmref and xncd. doc/warvolt_pulse.png shows the pulse generator (`make picture-pulse`).
 
+The pulse generator's device table follows the schematic with the PMOS replica (16 units of X1's PMOS from VDDD to REP, an NMOS xmref on NB) and the retrimmed starving devices, XOR taps, A2 gate and SLOT2 pull-down. Until that schematic is in this tree, LVS of warvolt_pulse fails here.
+
 ## Floor plan
 
 - Each transistor is one generated device with its own guard ring. The pulse generator's device list is a table at the top of its script, with the XOR and the replica unit drawn from their own small tables.
 - Devices stand in rows, and each channel between two rows holds one horizontal Metal3 track per net. The row below reaches its tracks on Metal2 risers, the row above on Metal4 drops, so the two never meet.
+- In each channel the nets of the row below come first, the shared nets next and the nets of the row above last. The slot path's nets (S1, S2, T1, T2, PH and the decode nets) stand nearest the row that uses them.
 - The bias mirror devices (xmref, xmnb, xmnc, xnbd, xncd and the four starving devices) share one row in one orientation, and the two delay cells face them across the first channel in the same device order.
-- The replica string is eight generated units of seven series fingers whose inner strips are left open. It ends next to xmref.
+- The replica string is two generated units of eight series fingers whose inner strips are left open. Its REP end stands next to xmref.
 - Nets on more than one channel, and the plates of the two 11.5 um capacitors, have a vertical Metal4 trunk right of the rows. A port on one channel only is labelled on its track.
 - The two 1.45 um timing capacitors sit over the first channel and reach their tracks through stacked vias beside the plate.
 
 ## Checks
 
-From the project root:
-
 | Check | Command | Result |
 |---|---|---|
 | DRC, kit's KLayout deck | `signoff run signoff/warvolt_core.toml --only drawn` | no violation in either cell |
-| LVS | same run | warvolt_bias_amp 6 devices and 7 ports, warvolt_pulse 137 devices and 12 ports match |
-| Area | same run | 2685 um2 and 18632 um2 |
-| Wiring capacitance | `signoff extract signoff/warvolt_core.toml warvolt_bias_amp warvolt_pulse` | 46 fF and 613 fF, capacitance only |
+| LVS | same run | warvolt_bias_amp 6 devices and 7 ports, warvolt_pulse 97 devices and 12 ports match |
+| Area | same run | 2685 um2 and 13055 um2 |
+| Wiring capacitance | same run | 46 fF and 570 fF, capacitance only |
 
 ## What failed in the kit's generators
 
@@ -30,42 +31,44 @@ From the project root:
 
 ## Loop margin
 
-With both cells extracted, the first floor plan gave 29.2 degrees at ss_cold (bias_loop, 55.7 on the schematic). Removing the extracted capacitors by hand from the bench's netlist located the loss on REP: without the capacitors on REP the margin was 54.6 degrees, without those of the whole pulse generator 36.8 degrees, and without the PB to REP coupling alone it fell to 24.8 degrees. REP then ran from xmref across the first channel to a port trunk and up to the replica three channels higher. This is the replica string's pole, as in the note on the bias loop's phase margin.
+On the schematic with the NMOS replica, the first floor plan gave 29.2 degrees at ss_cold with both cells extracted (bias_loop, 55.7 on the schematic). Removing the extracted capacitors by hand from the bench's netlist located the loss on REP: without the capacitors on REP the margin was 54.6 degrees, without those of the whole pulse generator 36.8 degrees, and without the PB to REP coupling alone it fell to 24.8 degrees. REP then ran from xmref across the first channel to a port trunk and up to the replica three channels higher. This is the replica string's pole, as in the note on the bias loop's phase margin.
 
-The replica now ends beside xmref in the mirror row, and REP, MID, KICK and the other single-channel ports are labelled on their tracks rather than run to trunks. REP carries 6.4 fF of wiring in the two cells (3.4 fF in the pulse generator, 3.0 fF in the amplifier).
+The replica now ends beside xmref in the mirror row, and REP, MID, KICK and the other single-channel ports are labelled on their tracks rather than run to trunks. That gave 67.3, 42.0 and 78.3 degrees at tt, ss_cold and ff_hot on the NMOS replica, where removing REP's remaining 6.4 fF of wiring gave 54.1 degrees at ss_cold.
 
-| Corner | Schematic (deg) | First floor plan (deg) | Now (deg) | Unity gain now |
-|---|---|---|---|---|
-| tt | 75.7 | 51.5 | 67.3 | 2.77 MHz |
-| ss_cold | 55.7 | 29.2 | 42.0 | 3.41 MHz |
-| ff_hot | 84.2 | 65.2 | 78.3 | 2.15 MHz |
+On the schematic with the PMOS replica the loop has more room, and the extracted cells meet the row:
 
-All from `signoff sim signoff/warvolt.toml bias_loop --corner C` with both cells extracted. ss_cold still misses the 45 degree row. Removing REP's remaining capacitors from that netlist gives 54.1 degrees, and removing the amplifier's wiring 47.7 degrees, so the loop has about 2 degrees of margin per femtofarad on REP. The wiring between the two cells at the edge level is not counted yet.
+| Corner | Schematic (deg) | Extracted (deg) | Unity gain, extracted |
+|---|---|---|---|
+| tt | 71.9 | 67.3 | 1.75 MHz |
+| ss_cold | 66.6 | 60.8 | 1.81 MHz |
+| ff_hot | 79.4 | 76.0 | 1.43 MHz |
+
+All from `signoff sim signoff/warvolt.toml bias_loop --corner C`, with and without the layout keys. REP carries 1.9 fF of wiring in the pulse generator and 3.0 fF in the amplifier. The wiring between the two cells at the edge level is not counted yet.
 
 ## Slot timing
 
-The pulse bench on the extracted cells misses the edge time by a factor of four (`signoff sim signoff/warvolt.toml pulse --corner tt`):
+The pulse bench on the extracted cells misses the edge time by a factor of three to four (`signoff sim signoff/warvolt.toml pulse --corner C`, PMOS replica):
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| edge_ns | 2.466 | 11.256 |
-| x1_slot_ns | 1.005 | 3.287 |
-| x2_slot_ns | 0.954 | 3.651 |
-| e_edge_fj | 130.4 | 385.0 |
-| e_cycle_pj | 0.261 | 0.770 |
-| idd_static_ua | 2.778 | 2.778 |
+| Figure | Schematic, tt | Extracted, tt | Schematic, ff_hot | Extracted, ff_hot |
+|---|---|---|---|---|
+| edge_ns | 2.921 | 10.571 | 2.450 | 8.648 |
+| x1_slot_ns | 1.203 | 2.835 | 1.073 | 2.572 |
+| x2_slot_ns | 1.132 | 2.577 | 0.867 | 2.414 |
+| e_edge_fj | 125.7 | 358.7 | 188.6 | 533.6 |
+| e_cycle_pj | 0.251 | 0.717 | 0.377 | 1.067 |
+| idd_static_ua | 2.443 | 2.443 | 3.066 | 3.066 |
 
-At ff_hot the edge is 9.006 ns, and at ss_cold the slot sequence after the rising PH edge does not complete within the bench's window, so the run gives no figure.
+At ss_cold the slot sequence after the rising PH edge does not complete within the bench's window, so the run gives no figure. Before the tracks were ordered by row, the extracted edge at tt was 13.707 ns.
 
-The devices alone are not the cause. With every extracted capacitor of the pulse generator removed from the tt netlist, the same deck gave an edge of 2.233 ns and 118 fJ. The wiring on the slot path is:
+The devices alone are not the cause. With every extracted capacitor of the pulse generator removed from the tt netlist, the same deck gave an edge of 2.680 ns and 116 fJ. The wiring on the slot path is:
 
 | Net | Wiring (fF) | Load it drives in the schematic |
 |---|---|---|
-| S1, S2 | 11.9, 9.6 | 3.2 fF timing capacitor and two gates |
-| T1, T2 | 39.7, 22.6 | minimum inverter driving ten and four gates |
-| PH | 47.0 | the bench's buffer |
-| D0, D1, D2 | 11.8, 23.6, 21.0 | XOR output driving two gates |
+| S1, S2 | 7.3, 8.7 | 3.2 fF timing capacitor and two gates |
+| T1, T2 | 31.5, 20.4 | minimum inverter driving ten and four gates |
+| PH | 49.2 | the bench's buffer |
+| D0, D1, D2 | 8.7, 22.1, 15.9 | XOR output driving two gates |
 
-Removing only the capacitors on T1 and T2 brought the slots back to 0.98 and 1.66 ns with an edge of 7.43 ns, and removing also those of the XOR outputs and AND nodes gave 6.46 ns. Most of T1's capacitance is to VSS and VDDD along its tracks and risers, and to the guard rings next to the ten gate contacts it feeds.
+On the NMOS replica, where T1 carried 40 fF, removing only the capacitors on T1 and T2 brought the slots from 3.3 and 3.7 ns back to 0.98 and 1.66 ns, with an edge of 7.43 ns. Most of T1's capacitance is to VSS and VDDD along its tracks and risers, and to the guard rings next to the gate contacts it feeds. Closer track spacing (0.7 um in place of 1 um) gave 10.774 ns, no better.
 
 This floor plan cannot meet the row. The timing nodes and the minimum inverters that drive T1 and T2 were sized without wiring, and a guard ring per device puts every gate at least 4 um from its neighbour. A tighter layout would share diffusion and rings among the logic devices, and the delay cells would need to be retuned against the extracted netlist.
