@@ -7,26 +7,20 @@ tech unlock *
 box values 0 0 0 0
 
 # DEVICES
-#   name device w l nf drain gate source bulk
+# One row from the left, with the input pair side by side in the same
+# orientation. Even diffusion strips carry the source.
+#   name device w l drain gate source bulk
 set devices {
-    xota1 sg13_lv_nmos 0.5 2 1 PB MID TAIL VSS
-    xota2 sg13_lv_nmos 0.5 2 1 VDDD REP TAIL VSS
-    xpbd sg13_lv_pmos 0.15 0.5 1 PB PB VDDD VDDD
-    xtail sg13_lv_nmos 0.5 1 1 TAIL NB VSS VSS
-    xkick sg13_lv_nmos 0.15 10 1 TAIL KICK VSS VSS
+    xkick sg13_lv_nmos 0.15 10 TAIL KICK VSS VSS
+    xtail sg13_lv_nmos 0.5 1 TAIL NB VSS VSS
+    xota1 sg13_lv_nmos 0.5 2 PB MID TAIL VSS
+    xota2 sg13_lv_nmos 0.5 2 VDDD REP TAIL VSS
+    xpbd sg13_lv_pmos 0.15 0.5 PB PB VDDD VDDD
 }
 
-# One channel, with the input pair side by side in the same orientation
-#   {row below} {row above}
-set floorplan {
-    {{xkick xtail xota1 xota2 xpbd} {}}
-}
-
-# Capacitors right of the trunks, top plate first
-#   name size top bottom channel offset
-set caps {
-    xcpb 32 VDDD PB - -
-}
+# PB capacitor right of the trunks, top plate first
+#   name size top bottom
+set cap {xcpb 32 VDDD PB}
 
 set ports {VDDD VSS MID REP NB KICK PB}
 
@@ -34,37 +28,6 @@ set ports {VDDD VSS MID REP NB KICK PB}
 set track_pitch 1.0
 set trunk_width 0.3
 set trunk_pitch 0.8
-
-# Expand the tables into rows of {inst device w l nf strips gate bulk}, with
-# the width of one finger
-proc entry {inst device w l nf drain gate source bulk} {
-    set strips {}
-    for {set strip 0} {$strip <= $nf} {incr strip} {
-        lappend strips [expr {$strip % 2 ? $drain : $source}]
-    }
-    return [list $inst $device [expr {$w / $nf}] $l $nf $strips $gate $bulk]
-}
-
-set table {}
-foreach {inst device w l nf drain gate source bulk} $devices {
-    dict set table $inst [entry $inst $device $w $l $nf $drain $gate $source $bulk]
-}
-
-set channels {}
-foreach pair $floorplan {
-    set rows {}
-    foreach names $pair {
-        set row {}
-        foreach name $names {
-            foreach key [dict keys $table $name] {
-                lappend row {*}[dict get $table $key]
-            }
-        }
-        lappend rows $row
-    }
-    lappend channels $rows
-}
-
 
 proc um {args} {
     set values {}
@@ -93,24 +56,28 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# DEVICE CELLS
+# DEVICES
 # Every terminal leaves its device on a vertical Metal2 riser: the gate at the
-# left end of a gate contact, each strip from its contact, and the guard ring
-# to the right of the strips. A device below its channel uses its top gate
-# contact and ring side, one above its channel the bottom ones. The strips' Metal1 is grown
-# to the kit's minimum area, and the gate contact is moved out to keep
-# Metal1 spacing from it.
-proc make {device w l nf} {
+# left end of its top contact, each strip from its contact, and the guard ring
+# from its top side to the right of the strips. The strips' Metal1 is grown
+# to the kit's minimum area, and the gate contact is moved out to keep Metal1
+# spacing from it.
+set x 0.0
+set previous ""
+set risers {}
+set high 0.0
+foreach {inst device w l drain gate source bulk} $devices {
+    if {$previous ne ""} {
+        set x [expr {$x + (($device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos") ? 2.0 : 1.0)}]
+    }
     set half [expr {max($w / 2.0, 0.18)}]
     set reach [expr {$half - $w / 2.0 + 0.32}]
-    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 \
-        guard 1 conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 \
-        viagr 0 gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
-    if {$device eq "sg13_lv_pmos"} {
-        set contact pdiffc
-    } else {
-        set contact ndiffc
-    }
+    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 m 1 \
+        guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 viagr 0 \
+        gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
+
+    # Geometry of the generated cell, about its own origin
+    set contact [expr {$device eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
     lassign [extent $cell $contact] cx1 cy1 cx2 cy2
     lassign [extent $cell pc [list -500 $cy2 500 500]] px1 py1 px2 py2
     lassign [extent $cell pc [list -500 -500 500 $cy1]] qx1 qy1 qx2 qy2
@@ -118,330 +85,123 @@ proc make {device w l nf} {
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     lassign [extent $cell metal1 [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]] - ry1 - ry2
-    lassign [extent $cell metal1 [list $bx1 $by1 $bx2 [expr {$qy1 - 0.1}]]] - sy1 - sy2
 
-    # About the centre of the contacts
-    set dy [expr {($cy1 + $cy2) / 2.0}]
-    return [dict create cell $cell half $half \
-        first [expr {$cx1 + 0.08}] last [expr {$cx2 - 0.08}] gate_x $px1 \
-        gate_low [expr {$py1 - 0.025 - $dy}] gate_high [expr {$py2 + 0.025 - $dy}] \
-        head [list [expr {$px1 - 0.175}] [expr {$py1 - 0.025 - $dy}] [expr {$px2 + 0.175}] [expr {$py2 + 0.025 - $dy}]] \
-        foot [list [expr {$qx1 - 0.175}] [expr {$qy1 - 0.025 - $dy}] [expr {$qx2 + 0.175}] [expr {$qy2 + 0.025 - $dy}]] \
-        ring [expr {($ry1 + $ry2) / 2.0 - $dy}] \
-        ring_low [expr {($sy1 + $sy2) / 2.0 - $dy}] left $bx1 right $bx2 \
-        low [expr {$by1 - $dy}] high [expr {$by2 - $dy}] dy $dy]
-}
-
-
-# A terminal below its channel rises on Metal2. One above its channel
-# drops on Metal4, so that it never meets the risers from below, and its
-# Metal2 and Metal3 stubs run up to reach the minimum area.
-proc terminal {net x y side} {
-    via via1 $x $y
-    if {$side > 0} {
-        return [list $net $x [expr {$y - 0.15}] metal2]
-    }
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
-    via via2 $x $y
-    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
-    via via3 $x $y
-    return [list $net $x [expr {$y + 0.15}] metal4]
-}
-
-# Place a device with its left edge at x0 and its contacts centred on y0.
-# Its risers run up (side 1) or down (side -1). Returns its right edge and
-# its risers as {net x y}.
-proc place {top inst shape nf strips gate bulk x0 y0 side} {
-    dict with shape {}
-    set ox [expr {$x0 - $left}]
-    load $top
-    box values {*}[um $ox [expr {$y0 - $dy}] $ox [expr {$y0 - $dy}]]
+    # Contacts centred on y = 0
+    set ox [expr {$x - $bx1}]
+    set oy [expr {-($cy1 + $cy2) / 2.0}]
+    load warvolt_bias_amp
+    box values {*}[um $ox $oy $ox $oy]
     getcell $cell child 0 0
     identify $inst
-
-    set first [expr {$ox + $first}]
-    set last [expr {$ox + $last}]
-    set pitch [expr {($last - $first) / $nf}]
-    set risers {}
+    set high [expr {max($high, $oy + $by2)}]
+    set x [expr {$ox + $bx2}]
+    set previous $device
 
     # Strips
-    set index 0
-    foreach net $strips {
-        set x [expr {$first + $index * $pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$y0 - $half}] [expr {$x + 0.13}] [expr {$y0 + $half}]
-        if {$net ne "-"} {
-            lappend risers [terminal $net $x $y0 $side]
-        }
-        incr index
+    set first [expr {$ox + $cx1 + 0.08}]
+    set last [expr {$ox + $cx2 - 0.08}]
+    foreach strip {0 1} net [list $source $drain] {
+        set sx [expr {$strip ? $last : $first}]
+        rect metal1 [expr {$sx - 0.13}] -$half [expr {$sx + 0.13}] $half
+        via via1 $sx 0
+        lappend risers [list $net $sx -0.15]
     }
 
-    # Gate pads
-    foreach pad [list $head $foot] {
-        lassign $pad fx1 fy1 fx2 fy2
-        rect metal1 [expr {$ox + $fx1}] [expr {$y0 + $fy1}] [expr {$ox + $fx2}] [expr {$y0 + $fy2}]
-    }
-    if {$side > 0} {
-        set low $gate_low
-        set high $gate_high
-        set edge $gate_x
-    } else {
-        set low $fy1
-        set high $fy2
-        set edge [expr {$fx1 + 0.175}]
-    }
+    # Gate pads, the top one drawn out to the left for the riser
+    rect metal1 [expr {$ox + $qx1 - 0.175}] [expr {$oy + $qy1 - 0.025}] \
+        [expr {$ox + $qx2 + 0.175}] [expr {$oy + $qy2 + 0.025}]
+    rect metal1 [expr {$ox + $px1 - 0.175}] [expr {$oy + $py1 - 0.025}] \
+        [expr {$ox + $px2 + 0.175}] [expr {$oy + $py2 + 0.025}]
     set gx [expr {$first - 0.6}]
-    set gy [expr {$y0 + ($low + $high) / 2.0}]
-    rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $low}] [expr {$ox + $edge + 0.1}] [expr {$y0 + $high}]
-    lappend risers [terminal $gate $gx $gy $side]
+    set gy [expr {$oy + ($py1 + $py2) / 2.0}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$oy + $py1 - 0.025}] [expr {$ox + $px1 + 0.1}] [expr {$oy + $py2 + 0.025}]
+    via via1 $gx $gy
+    lappend risers [list $gate $gx [expr {$gy - 0.15}]]
 
     # Guard ring
     set rx [expr {$last + 0.6}]
-    set ry [expr {$y0 + ($side > 0 ? $ring : $ring_low)}]
+    set ry [expr {$oy + ($ry1 + $ry2) / 2.0}]
     rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
-    lappend risers [terminal $bulk $rx $ry $side]
+    via via1 $rx $ry
+    lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
+}
+set width $x
 
-    return [list [expr {$ox + $right}] $risers]
-}
-
-proc spacing {device previous} {
-    if {$previous eq ""} {return 0.0}
-    if {$device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos"} {return 2.0}
-    return 1.0
-}
-
-# Which nets need a trunk: the plates of the capacitors right of the trunks
-# and nets on two channels. A port on one channel is labelled on its track.
-set on_channels {}
-foreach rows $channels {
-    set seen {}
-    foreach row $rows {
-        foreach {inst device w l nf strips gate bulk} $row {
-            foreach net [concat $strips $gate $bulk] {
-                if {$net ne "-" && $net ni $seen} {lappend seen $net}
-            }
-        }
-    }
-    foreach net $seen {dict incr on_channels $net}
-}
-set trunk_nets {}
-foreach {inst size top_net bottom_net channel offset} $caps {
-    if {$channel eq "-"} {lappend trunk_nets $top_net $bottom_net}
-}
-dict for {net count} $on_channels {
-    if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
-}
-set trunk_nets [lsort -unique $trunk_nets]
-
-# ROWS
-# Both rows of a channel end at the same x, next to the trunks.
-set cell_name warvolt_bias_amp
-set shapes {}
-set width 0.0
-foreach rows $channels {
-    foreach row $rows {
-        set x 0.0
-        set previous ""
-        foreach {inst device w l nf strips gate bulk} $row {
-            set shape [make $device $w $l $nf]
-            dict set shapes $inst $shape
-            set x [expr {$x + [spacing $device $previous] + [dict get $shape right] - [dict get $shape left]}]
-            set previous $device
-        }
-        set width [expr {max($width, $x)}]
-    }
-}
-
-set y 0.0
-set routes {}
-foreach rows $channels {
-    set risers {}
-    set side 1
-    set tops {}
-    foreach row $rows {
-        set low 0.0
-        set high 0.0
-        set x 0.0
-        set previous ""
-        foreach {inst device w l nf strips gate bulk} $row {
-            set shape [dict get $shapes $inst]
-            set low [expr {min($low, [dict get $shape low])}]
-            set high [expr {max($high, [dict get $shape high])}]
-            set x [expr {$x + [spacing $device $previous] + [dict get $shape right] - [dict get $shape left]}]
-            set previous $device
-        }
-        if {$side > 0} {
-            set y0 [expr {$y - $low}]
-            set base [expr {$y0 + $high + 0.6}]
-        } else {
-            set y0 [expr {$y + 0.6 - $low}]
-        }
-        if {$side < 0 || $row ne ""} {
-            set x [expr {$width - $x}]
-            set previous ""
-            foreach {inst device w l nf strips gate bulk} $row {
-                set x [expr {$x + [spacing $device $previous]}]
-                lassign [place $cell_name $inst [dict get $shapes $inst] $nf $strips $gate $bulk $x $y0 $side] x found
-                lappend risers {*}$found
-                set previous $device
-            }
-        }
-        if {$side > 0} {
-            # One track per net, in order of first use
-            set nets {}
-            foreach riser $risers {
-                set net [lindex $riser 0]
-                if {$net ni $nets} {lappend nets $net}
-            }
-            set next [llength $risers]
-            set following [lindex $rows 1]
-            foreach {inst device w l nf strips gate bulk} $following {
-                foreach net [concat $strips $gate $bulk] {
-                    if {$net ne "-" && $net ni $nets} {lappend nets $net}
-                }
-            }
-            set tracks {}
-            foreach net $nets {
-                dict set tracks $net $base
-                set base [expr {$base + $track_pitch}]
-            }
-            set y [expr {$base - $track_pitch + 0.1}]
-            set side -1
-        } else {
-            set y [expr {$y0 + $high + 1.0}]
-        }
-    }
-    if {$side > 0} {set y [expr {$y0 + $high + 1.0}]}
-    lappend routes [list $tracks $risers]
-}
-set ymax $y
-
-# Trunk positions
+# CHANNEL
+# One Metal3 track per net above the row, in order of first use. Only the
+# capacitor's nets run on to trunks; the other ports are labelled on their
+# tracks, which keeps REP and MID short.
+lassign $cap inst size top_net bottom_net
 set x [expr {$width + 1.5}]
-foreach net $trunk_nets {
+foreach net [list $top_net $bottom_net] {
     dict set trunk $net $x
     set x [expr {$x + $trunk_pitch}]
 }
 set trunk_right $x
 
-# CAPACITORS OVER CHANNELS
-# The plates reach their tracks through stacked vias beside the plate: the
-# bottom plate on a Metal5 tab to its right, the top plate through TopMetal1
-# and a TopVia1 pad to its left. Via4 keeps 0.81 um from the plate's MIM.
-proc stack {x y top} {
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 $x $y
-    via via4 $x $y
-    if {$top} {
-        rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+set ty [expr {$high + 0.6}]
+set tracks {}
+foreach riser $risers {
+    set net [lindex $riser 0]
+    if {![dict exists $tracks $net]} {
+        dict set tracks $net $ty
+        set ty [expr {$ty + $track_pitch}]
     }
 }
-
-set landings {}
-foreach {inst size top_net bottom_net channel offset} $caps {
-    if {$channel eq "-"} continue
-    lassign [lindex $routes $channel] tracks
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
-    set half [expr {$size / 2.0 + 0.6}]
-    set cx [expr {$width - $offset}]
-    set ty [dict get $tracks $top_net]
-    set by [dict get $tracks $bottom_net]
-    set cy [expr {($ty + $by) / 2.0}]
-    load $cell_name
-    box values {*}[um $cx $cy $cx $cy]
-    getcell $cell child 0 0
-    identify $inst
-    rect mimcc [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + 0.6}] [expr {$cy + 0.6}]
-
-    # Bottom plate
-    set bx [expr {$cx + $half + 0.6}]
-    rect metal5 $cx [expr {min($cy, $by) - 0.3}] [expr {$bx + 0.3}] [expr {max($cy, $by) + 0.3}]
-    stack $bx $by 0
-    lappend landings [list $bottom_net $bx $channel]
-
-    # Top plate
-    set tx [expr {$cx - $half - 1.0}]
-    rect metal6 [expr {$tx - 0.82}] [expr {min($cy, $ty) - 0.82}] $cx [expr {max($cy, $ty) + 0.82}]
-    stack $tx $ty 1
-    lappend landings [list $top_net $tx $channel]
-}
-
-# RISERS AND TRACKS
-load $cell_name
-set index 0
-set spans {}
-foreach route $routes {
-    lassign $route tracks risers
-    dict for {net ty} $tracks {
-        set xs {}
-        foreach riser $risers {
-            lassign $riser rnet rx ry layer
-            if {$rnet ne $net} continue
-            rect $layer [expr {$rx - 0.1}] [expr {min($ry, $ty - 0.15)}] [expr {$rx + 0.1}] [expr {max($ry, $ty + 0.15)}]
-            via [expr {$layer eq "metal2" ? "via2" : "via3"}] $rx $ty
-            lappend xs $rx
-        }
-        foreach landing $landings {
-            lassign $landing lnet lx lchannel
-            if {$lnet eq $net && $lchannel == $index} {lappend xs $lx}
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
-        if {[dict exists $trunk $net]} {
-            set tx [dict get $trunk $net]
-            set x2 [expr {$tx + 0.15}]
-            via via3 $tx $ty
-            dict lappend spans $net $ty
-        }
-        rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
-        if {$net in $ports && ![dict exists $trunk $net]} {
-            dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
-        }
+dict for {net ty} $tracks {
+    set xs {}
+    foreach riser $risers {
+        lassign $riser rnet rx ry
+        if {$rnet ne $net} continue
+        rect metal2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] [expr {$ty + 0.15}]
+        via via2 $rx $ty
+        lappend xs $rx
     }
-    incr index
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
+    if {[dict exists $trunk $net]} {
+        set tx [dict get $trunk $net]
+        set x2 [expr {$tx + 0.15}]
+        via via3 $tx $ty
+        dict lappend spans $net $ty
+    } else {
+        dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
+    }
+    rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
 }
 
-# CAPACITORS RIGHT OF THE TRUNKS
+# CAPACITOR
 # A Metal5 bar joins the bottom plate to its trunk, and the top plate reaches
 # its own bar through TopMetal1 and a TopVia1 pad left of the plate.
-set cap_left [expr {$trunk_right + 4.0}]
-set cap_y 0.0
-foreach {inst size top_net bottom_net channel offset} $caps {
-    if {$channel ne "-"} continue
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
-    set half [expr {$size / 2.0 + 0.6}]
-    set cx [expr {$cap_left + $half}]
-    set cy [expr {$cap_y + $half}]
-    load $cell_name
-    box values {*}[um $cx $cy $cx $cy]
-    getcell $cell child 0 0
-    identify $inst
+set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
+set half [expr {$size / 2.0 + 0.6}]
+set cx [expr {$trunk_right + 4.0 + $half}]
+set cy $half
+load warvolt_bias_amp
+box values {*}[um $cx $cy $cx $cy]
+getcell $cell child 0 0
+identify $inst
 
-    # Bottom plate
-    set bar [expr {$cy - $half + 0.4}]
-    rect metal5 [expr {[dict get $trunk $bottom_net] - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
-    via via4 [dict get $trunk $bottom_net] $bar
-    dict lappend spans $bottom_net $bar
+set bar [expr {$cy - $half + 0.4}]
+set tx [dict get $trunk $bottom_net]
+rect metal5 [expr {$tx - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
+via via4 $tx $bar
+dict lappend spans $bottom_net $bar
 
-    # Top plate
-    set pad_x [expr {$cx - $half - 1.5}]
-    set pad_y [expr {$cy + $half - 1.2}]
-    rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
-    rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
-    rect metal5 [expr {[dict get $trunk $top_net] - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
-    via via4 [dict get $trunk $top_net] $pad_y
-    dict lappend spans $top_net $pad_y
-
-    set cap_y [expr {$cap_y + 2 * $half + 2.5}]
-}
+set pad_x [expr {$cx - $half - 1.5}]
+set pad_y [expr {$cy + $half - 1.2}]
+set tx [dict get $trunk $top_net]
+rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
+rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
+rect metal5 [expr {$tx - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
+via via4 $tx $pad_y
+dict lappend spans $top_net $pad_y
 
 # TRUNKS AND PORTS
-# Each trunk spans its own tracks and bars only. Ports are labelled at its top.
 dict for {net tx} $trunk {
     set ys [dict get $spans $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    if {$net in $ports} {set y2 [expr {max($y2, $y1 + 1.5)}]}
     rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
     dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
 }
@@ -461,5 +221,5 @@ select top cell
 drc check
 drc catchup
 puts "drc: [drc listall count total]"
-gds write $cell_name.gds
+gds write warvolt_bias_amp.gds
 quit -noprompt
