@@ -202,12 +202,12 @@ proc via {layer x y} {
 }
 
 # DEVICE CELLS
-# Every terminal leaves its device on a vertical Metal2 riser: the gate at the
-# left end of a gate contact, each strip from its contact, and the guard ring
-# to the right of the strips. A device below its channel uses its top gate
-# contact and ring side, one above its channel the bottom ones. The strips' Metal1 is grown
-# to the kit's minimum area, and the gate contact is moved out to keep
-# Metal1 spacing from it.
+# Every terminal leaves its device on a vertical riser: the gate at the left
+# end of a gate contact, each strip from its contact, and the guard ring to
+# the right of the strips. A device below its channel uses its top gate
+# contact and ring side, one above its channel the bottom ones. The strips'
+# Metal1 is grown to the kit's minimum area, and the gate contact is moved
+# out to keep Metal1 spacing from it.
 proc make {device w l nf} {
     set half [expr {max($w / 2.0, 0.18)}]
     set reach [expr {$half - $w / 2.0 + 0.32}]

@@ -20,7 +20,7 @@ The pulse generator's device table follows the schematic with the PMOS replica (
 |---|---|---|
 | DRC, kit's KLayout deck | `signoff run signoff/warvolt_core.toml --only drawn` | no violation in either cell |
 | LVS | same run | warvolt_bias_amp 6 devices and 7 ports, warvolt_pulse 97 devices and 12 ports match |
-| Area | same run | 2685 um2 and 13055 um2 |
+| Area | same run | 2785 um2 and 13055 um2 |
 | Wiring capacitance | same run | 46 fF and 570 fF, capacitance only |
 
 ## What failed in the kit's generators
@@ -39,11 +39,11 @@ On the schematic with the PMOS replica the loop has more room, and the extracted
 
 | Corner | Schematic (deg) | Extracted (deg) | Unity gain, extracted |
 |---|---|---|---|
-| tt | 71.9 | 67.3 | 1.75 MHz |
-| ss_cold | 66.6 | 60.8 | 1.81 MHz |
-| ff_hot | 79.4 | 76.0 | 1.43 MHz |
+| tt | 71.9 | 67.4 | 1.75 MHz |
+| ss_cold | 66.6 | 60.9 | 1.81 MHz |
+| ff_hot | 79.4 | 76.1 | 1.43 MHz |
 
-All from `signoff sim signoff/warvolt.toml bias_loop --corner C`, with and without the layout keys. REP carries 1.9 fF of wiring in the pulse generator and 3.0 fF in the amplifier. The wiring between the two cells at the edge level is not counted yet.
+All from `signoff sim signoff/warvolt.toml bias_loop --corner C`, with and without the layout keys. REP carries 1.9 fF of wiring in the pulse generator and 2.9 fF in the amplifier. The wiring between the two cells at the edge level is not counted yet.
 
 ## Slot timing
 
