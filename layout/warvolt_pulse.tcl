@@ -374,7 +374,6 @@ set routes {}
 foreach rows $channels {
     set risers {}
     set side 1
-    set tops {}
     foreach row $rows {
         set low 0.0
         set high 0.0
@@ -393,7 +392,7 @@ foreach rows $channels {
         } else {
             set y0 [expr {$y + 0.6 - $low}]
         }
-        if {$side < 0 || $row ne ""} {
+        if {$row ne ""} {
             set x [expr {$width - $x}]
             set previous ""
             foreach {inst device w l nf strips gate bulk} $row {
@@ -440,10 +439,8 @@ foreach rows $channels {
             set y [expr {$y0 + $high + 1.0}]
         }
     }
-    if {$side > 0} {set y [expr {$y0 + $high + 1.0}]}
     lappend routes [list $tracks $risers]
 }
-set ymax $y
 
 # Trunk positions
 set x [expr {$width + 1.5}]
