@@ -49,8 +49,8 @@ $(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switche
 # The pulse generator's fingers merged the same way, so that the bias benches
 # can probe xmref and xncd by name
 $(PULSE_NETLIST): $(PULSE) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
-	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract.toml
-	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_pulse
+	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract_pulse.toml
+	signoff extract $(BUILD)/layout/warvolt_core_extract_pulse.toml warvolt_pulse
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_pulse.spice $@ spice/warvolt_pulse.spice partial
 
 $(SWITCHES): layout/warvolt_switches.tcl
