@@ -43,7 +43,7 @@ On the schematic with the PMOS replica the loop has more room, and the extracted
 | ss_cold | 66.6 | 60.9 | 1.81 MHz |
 | ff_hot | 79.4 | 76.1 | 1.43 MHz |
 
-All from `signoff sim signoff/warvolt.toml bias_loop --corner C`, with and without the layout keys. REP carries 1.9 fF of wiring in the pulse generator and 2.9 fF in the amplifier. The wiring between the two cells at the edge level is not counted yet.
+All from `signoff sim signoff/warvolt.toml bias_loop --corner C`, with and without the layout keys. The bias_start bench on the extracted cells gives 676 ns at tt and 887 ns at ss_cold (NC settled at 1380 and 2131 ns). REP carries 1.9 fF of wiring in the pulse generator and 2.9 fF in the amplifier. The wiring between the two cells at the edge level is not counted yet.
 
 ## Slot timing
 
