@@ -26,15 +26,19 @@ MAGIC := magic -dnull -noconsole \
 SWITCHES := $(BUILD)/layout/warvolt_switches.gds
 DRIVER := $(BUILD)/layout/warvolt_driver.gds
 MIM_UNIT := $(BUILD)/layout/mim_unit/warvolt_mim_unit.gds
+BIAS_AMP := $(BUILD)/layout/warvolt_bias_amp.gds
+PULSE := $(BUILD)/layout/warvolt_pulse.gds
 MIM_LOG := $(BUILD)/layout/mim_unit/parasitics.log
 
-layout: $(SWITCHES) $(DRIVER) $(MIM_UNIT)
+layout: $(SWITCHES) $(DRIVER) $(BIAS_AMP) $(PULSE) $(MIM_UNIT)
 
 # The simulated switches: Magic's extraction with its fingers merged back
 # into the schematic's seven devices, every extracted capacitor kept
 SWITCHES_NETLIST := $(BUILD)/layout/warvolt_switches.spice
 
-extracted: $(SWITCHES_NETLIST)
+PULSE_NETLIST := $(BUILD)/layout/warvolt_pulse.spice
+
+extracted: $(SWITCHES_NETLIST) $(PULSE_NETLIST)
 
 # signoff extract reads the configuration, which names this file as the
 # switches' netlist, so it runs on a copy without that line.
@@ -43,12 +47,29 @@ $(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switche
 	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_switches
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_switches.spice $@ spice/warvolt_switches.spice
 
+# The pulse generator's fingers merged the same way, so that the bias benches
+# can probe xmref and xncd by name
+$(PULSE_NETLIST): $(PULSE) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
+	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract_pulse.toml
+	signoff extract $(BUILD)/layout/warvolt_core_extract_pulse.toml warvolt_pulse
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_pulse.spice $@ spice/warvolt_pulse.spice partial
+
 $(SWITCHES): layout/warvolt_switches.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
 
 $(DRIVER): layout/warvolt_driver.tcl spice/warvolt_driver.spice
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(BIAS_AMP): layout/warvolt_bias_amp.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -s $@
+
+$(PULSE): layout/warvolt_pulse.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
@@ -65,8 +86,7 @@ mim_unit: $(MIM_UNIT)
 	@grep -q '^C of one unit' $(MIM_LOG) || { cat $(MIM_LOG); exit 1; }
 	@sed -n '/^Plate to substrate/,/^C of one unit/p' $(MIM_LOG)
 
-# Pictures of the switch and driver layouts for the documents, drawn by
-# KLayout in batch
+# Pictures of the drawn blocks for the documents, drawn by KLayout in batch
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
@@ -75,9 +95,10 @@ PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
 	view.max_hier(); view.zoom_fit(); \
 	view.save_image("$(2)", 1000, $(3))'
 
-picture: $(SWITCHES) $(DRIVER)
+picture: $(SWITCHES) $(DRIVER) $(PULSE)
 	$(call PICTURE,$(SWITCHES),doc/warvolt_switches.png,620)
 	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,340)
+	$(call PICTURE,$(PULSE),doc/warvolt_pulse.png,640)
 
 clean:
 	rm -rf $(BUILD)

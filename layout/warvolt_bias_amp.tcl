@@ -1,0 +1,225 @@
+# Run from the project root, as in the Makefile's layout target
+set out build/layout
+file mkdir $out
+cd $out
+load warvolt_bias_amp -silent
+tech unlock *
+box values 0 0 0 0
+
+# DEVICES
+# One row from the left, with the input pair side by side in the same
+# orientation. Even diffusion strips carry the source.
+#   name device w l drain gate source bulk
+set devices {
+    xkick sg13_lv_nmos 0.15 10 TAIL KICK VSS VSS
+    xtail sg13_lv_nmos 0.5 1 TAIL NB VSS VSS
+    xota1 sg13_lv_nmos 0.5 2 PB MID TAIL VSS
+    xota2 sg13_lv_nmos 0.5 2 VDDD REP TAIL VSS
+    xpbd sg13_lv_pmos 0.15 0.5 PB PB VDDD VDDD
+}
+
+# PB capacitor right of the trunks, top plate first
+#   name size top bottom
+set cap {xcpb 32 VDDD PB}
+
+set ports {VDDD VSS MID REP NB KICK PB}
+
+# Track and trunk pitch
+set track_pitch 1.0
+set trunk_width 0.3
+set trunk_pitch 0.8
+
+proc um {args} {
+    set values {}
+    foreach value $args {lappend values [format %.3fum $value]}
+    return $values
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[um $x1 $y1 $x2 $y2]
+    paint $layer
+}
+
+# Bounding box of one layer of a generated cell, inside a window
+proc extent {cell layer {window {-500 -500 500 500}}} {
+    load $cell
+    select clear
+    box values {*}[um {*}$window]
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    return $bounds
+}
+
+# A via of one cut with its two metals, centred on x y
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# DEVICES
+# Every terminal leaves its device on a vertical Metal2 riser: the gate at the
+# left end of its top contact, each strip from its contact, and the guard ring
+# from its top side to the right of the strips. The strips' Metal1 is grown
+# to the kit's minimum area, and the gate contact is moved out to keep Metal1
+# spacing from it.
+set x 0.0
+set previous ""
+set risers {}
+set high 0.0
+foreach {inst device w l drain gate source bulk} $devices {
+    if {$previous ne ""} {
+        set x [expr {$x + (($device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos") ? 2.0 : 1.0)}]
+    }
+    set half [expr {max($w / 2.0, 0.18)}]
+    set reach [expr {$half - $w / 2.0 + 0.32}]
+    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 m 1 \
+        guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 viagr 0 \
+        gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
+
+    # Geometry of the generated cell, about its own origin
+    set contact [expr {$device eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
+    lassign [extent $cell $contact] cx1 cy1 cx2 cy2
+    lassign [extent $cell pc [list -500 $cy2 500 500]] px1 py1 px2 py2
+    lassign [extent $cell pc [list -500 -500 500 $cy1]] qx1 qy1 qx2 qy2
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    lassign [extent $cell metal1 [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]] - ry1 - ry2
+
+    # Contacts centred on y = 0
+    set ox [expr {$x - $bx1}]
+    set oy [expr {-($cy1 + $cy2) / 2.0}]
+    load warvolt_bias_amp
+    box values {*}[um $ox $oy $ox $oy]
+    getcell $cell child 0 0
+    identify $inst
+    set high [expr {max($high, $oy + $by2)}]
+    set x [expr {$ox + $bx2}]
+    set previous $device
+
+    # Strips
+    set first [expr {$ox + $cx1 + 0.08}]
+    set last [expr {$ox + $cx2 - 0.08}]
+    foreach strip {0 1} net [list $source $drain] {
+        set sx [expr {$strip ? $last : $first}]
+        rect metal1 [expr {$sx - 0.13}] -$half [expr {$sx + 0.13}] $half
+        via via1 $sx 0
+        lappend risers [list $net $sx -0.15]
+    }
+
+    # Gate pads, the top one drawn out to the left for the riser
+    rect metal1 [expr {$ox + $qx1 - 0.175}] [expr {$oy + $qy1 - 0.025}] \
+        [expr {$ox + $qx2 + 0.175}] [expr {$oy + $qy2 + 0.025}]
+    rect metal1 [expr {$ox + $px1 - 0.175}] [expr {$oy + $py1 - 0.025}] \
+        [expr {$ox + $px2 + 0.175}] [expr {$oy + $py2 + 0.025}]
+    set gx [expr {$first - 0.6}]
+    set gy [expr {$oy + ($py1 + $py2) / 2.0}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$oy + $py1 - 0.025}] [expr {$ox + $px1 + 0.1}] [expr {$oy + $py2 + 0.025}]
+    via via1 $gx $gy
+    lappend risers [list $gate $gx [expr {$gy - 0.15}]]
+
+    # Guard ring
+    set rx [expr {$last + 0.6}]
+    set ry [expr {$oy + ($ry1 + $ry2) / 2.0}]
+    rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
+    via via1 $rx $ry
+    lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
+}
+set width $x
+
+# CHANNEL
+# One Metal3 track per net above the row, in order of first use. Only the
+# capacitor's nets run on to trunks; the other ports are labelled on their
+# tracks, which keeps REP and MID short.
+lassign $cap inst size top_net bottom_net
+set x [expr {$width + 1.5}]
+foreach net [list $top_net $bottom_net] {
+    dict set trunk $net $x
+    set x [expr {$x + $trunk_pitch}]
+}
+set trunk_right $x
+
+set ty [expr {$high + 0.6}]
+set tracks {}
+foreach riser $risers {
+    set net [lindex $riser 0]
+    if {![dict exists $tracks $net]} {
+        dict set tracks $net $ty
+        set ty [expr {$ty + $track_pitch}]
+    }
+}
+dict for {net ty} $tracks {
+    set xs {}
+    foreach riser $risers {
+        lassign $riser rnet rx ry
+        if {$rnet ne $net} continue
+        rect metal2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] [expr {$ty + 0.15}]
+        via via2 $rx $ty
+        lappend xs $rx
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x1 + 1.0)}]
+    if {[dict exists $trunk $net]} {
+        set tx [dict get $trunk $net]
+        set x2 [expr {$tx + 0.15}]
+        via via3 $tx $ty
+        dict lappend spans $net $ty
+    } else {
+        dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
+    }
+    rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+}
+
+# CAPACITOR
+# A Metal5 bar joins the bottom plate to its trunk, and the top plate reaches
+# its own bar through TopMetal1 and a TopVia1 pad left of the plate.
+set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny 1 doports 0]
+set half [expr {$size / 2.0 + 0.6}]
+set cx [expr {$trunk_right + 4.0 + $half}]
+set cy $half
+load warvolt_bias_amp
+box values {*}[um $cx $cy $cx $cy]
+getcell $cell child 0 0
+identify $inst
+
+set bar [expr {$cy - $half + 0.4}]
+set tx [dict get $trunk $bottom_net]
+rect metal5 [expr {$tx - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
+via via4 $tx $bar
+dict lappend spans $bottom_net $bar
+
+set pad_x [expr {$cx - $half - 1.5}]
+set pad_y [expr {$cy + $half - 1.2}]
+set tx [dict get $trunk $top_net]
+rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
+rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
+rect metal5 [expr {$tx - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
+via via4 $tx $pad_y
+dict lappend spans $top_net $pad_y
+
+# TRUNKS AND PORTS
+dict for {net tx} $trunk {
+    set ys [dict get $spans $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
+    dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
+}
+set index 1
+foreach net $ports {
+    lassign [dict get $labels $net] layer x1 y1 x2 y2
+    box values {*}[um $x1 $y1 $x2 $y2]
+    label $net c $layer
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+# CHECK AND WRITE
+select top cell
+drc check
+drc catchup
+puts "drc: [drc listall count total]"
+gds write warvolt_bias_amp.gds
+quit -noprompt
