@@ -8,7 +8,7 @@ The core_edges bench runs the pulse generator, the drivers and the extracted swi
 |---|---|---|---|
 | NMOS replica (before the replica change) | | | 0.93 to 1.26 |
 | PMOS replica, first retune | 1.12 to 1.60 | 0.94 to 1.80 | 0.94 to 1.59 |
-| PMOS replica, reference mirrors at four times their area | 1.39 to 1.88 | 1.25 to 1.76 | 19 samples from 1.25, one stopped |
+| PMOS replica, reference mirrors at four times their area | 1.39 to 1.88 | 1.25 to 1.76 | 1.25 to 1.74 in 19 samples, one stopped |
 
 The exchange itself moves little between samples (about 20 ps on the falling edge). The slot moves by a sigma of about 0.1 ns on a slot of about 1.2 ns.
 
