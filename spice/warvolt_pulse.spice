@@ -1,16 +1,25 @@
-* REPLICA UNIT
-* Seven series copies of the NMOS half of X1, scaled to 0.15/0.3 um, gates
-* fully on. Every diffusion here is shared with a neighbour, so z2 is used
-* on both sides.
-.subckt warvolt_pulse_rep7 TOP BOT VDDD VSS
-xn1 TOP VDDD n1 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn2 n1 VDDD n2 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn3 n2 VDDD n3 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn4 n3 VDDD n4 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn5 n4 VDDD n5 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn6 n5 VDDD n6 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn7 n6 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-.ends warvolt_pulse_rep7
+* REPLICA STRING
+* X1's PMOS as it conducts in the exchange, scaled to 16 series units of
+* 0.15/0.3 um with the gates at VSS and the well on VDDD. Every diffusion is
+* shared with a neighbour, so z2 is used on both sides.
+.subckt warvolt_pulse_replica TOP BOT VDDD VSS
+xp1 p1 VSS TOP VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp2 p2 VSS p1 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp3 p3 VSS p2 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp4 p4 VSS p3 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp5 p5 VSS p4 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp6 p6 VSS p5 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp7 p7 VSS p6 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp8 p8 VSS p7 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp9 p9 VSS p8 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp10 p10 VSS p9 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp11 p11 VSS p10 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp12 p12 VSS p11 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp13 p13 VSS p12 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp14 p14 VSS p13 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp15 p15 VSS p14 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+xp16 BOT VSS p15 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, narrowest finger for about 1 uA
+.ends warvolt_pulse_replica
 
 .subckt warvolt_pulse_xor X A B VDDD VSS
 * The kit's XOR2 at about a third of its widths, so that a tap sees little load.
@@ -41,17 +50,10 @@ xdivlo DIVB DIVB MID MID sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=
 xdiven DIVB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * REPLICA LEG
-* The loop holds REP at mid-rail, so the replica string spans the lower half of the exchange.
-* 56 NMOS units carry about 1 uA at tt.
-xmref REP PB VDDD VDDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ Iref about 1 uA, 8x the PB diode
-xrep1 REP R1 VDDD VSS warvolt_pulse_rep7
-xrep2 R1 R2 VDDD VSS warvolt_pulse_rep7
-xrep3 R2 R3 VDDD VSS warvolt_pulse_rep7
-xrep4 R3 R4 VDDD VSS warvolt_pulse_rep7
-xrep5 R4 R5 VDDD VSS warvolt_pulse_rep7
-xrep6 R5 R6 VDDD VSS warvolt_pulse_rep7
-xrep7 R6 R7 VDDD VSS warvolt_pulse_rep7
-xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
+* The string runs from VDDD down to REP, which the loop holds at mid-rail, so each unit sees
+* the gate drive of X1 from the start of the exchange to past its end. The sink copies NB.
+xrep VDDD REP VDDD VSS warvolt_pulse_replica
+xmref REP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.17p ps=2.68u pd=1.34u $ Iref, two fingers of the NB diode
 
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
@@ -74,20 +76,20 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot, 1.7 Iref, 3.1 ns at ss_cold
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ X1 slot, 1.7 Iref, 3.1 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
+xs1n S1N NC VSS VSS sg13_lv_nmos w=1.8u l=1u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
 xc1 S1 VSS cap_cmim w=1.45u l=1.45u $ 3.2 fF, most of the timing node
 xr1p T1 S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, to keep its crossover current low on a slow ramp
 
 * DELAY CELL 2
 * T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
-xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot, 3.3 Iref, two fingers to share the precharged drain
+xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u $ X2 slot, 3.3 Iref, two fingers to share the precharged drain
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ X1 slot, 2 Iref, what the edge leaves at ss_cold
+xs2n S2N NC VSS VSS sg13_lv_nmos w=1.5u l=1u ng=10 as=0.33p ad=0.285p ps=6.2u pd=5.3u $ X1 slot, 2 Iref, what the edge leaves at ss_cold
 xc2 S2 VSS cap_cmim w=1.45u l=1.45u $ as cell 1
 xr2p T2 S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
