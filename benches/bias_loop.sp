@@ -14,6 +14,7 @@ vph ph 0 0
 * The amplifier drives PBA and the rest of the generator reads PB. VINJ
 * carries the voltage injection and IINJ the current injection. Both are zero
 * at DC, so the loop stays closed there and keeps its operating point.
+* REP and MID cross over at the amplifier, as in warvolt_edge.
 xamp vddd 0 rep mid nb kick pba warvolt_bias_amp
 vinj pb pba dc 0 ac 0
 iinj 0 pb dc 0 ac 0

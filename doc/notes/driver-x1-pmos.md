@@ -20,4 +20,4 @@ X1 is its PMOS half alone, switched in both X1 slots (slot 1 of the falling edge
 
 All from the driver_energy bench on the schematic with ideal slots of 3.1 ns (X1) and 1.0 ns (X2). The 10 um device is used. With its decode gates at minimum size and smaller inverters for X1 and X2, the exchange drive (X1, X2, their decode and X1's level shifter) is 0.185 pJ a cycle at tt and 0.148 pJ at ss_cold, within the 0.20 pJ budgeted at tt.
 
-The slot bias replica in the pulse generator copies X1's NMOS half, which X1 no longer has. A replica of the PMOS half, with its source at mid-rail, is what now tracks the exchange.
+The slot bias replica in the pulse generator then still copied X1's NMOS half, which X1 no longer has. It is now a string of PMOS units from VDDD down to mid-rail with the gates at VSS, as described in the note "Pulse bias: the NMOS replica stopped tracking the PMOS X1".

@@ -20,3 +20,5 @@ The replica string now runs from a node held at VDDD/2 down to VSS, so it covers
 ## Later change
 
 The string was cut to the NMOS half alone, 56 series NMOS units of 0.15u/0.3u, because the falling-edge exchange now runs through X1's NMOS half and the TG string doubled the device count of every converter run. The slot widths moved by under 3% and the bias start by under 10% at tt, ss_cold and ff_hot (pulse and bias_start benches).
+
+Once X1 became a PMOS alone, the NMOS string no longer tracked the exchange. It was replaced by 16 series PMOS units from VDDD down to REP (see the note "Pulse bias: the NMOS replica stopped tracking the PMOS X1").
