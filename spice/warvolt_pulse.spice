@@ -53,7 +53,7 @@ xdiven DIVB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * The string runs from VDDD down to REP, which the loop holds at mid-rail, so each unit sees
 * the gate drive of X1 from the start of the exchange to past its end. The sink copies NB.
 xrep VDDD REP VDDD VSS warvolt_pulse_replica
-xmref REP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.17p ps=2.68u pd=1.34u $ Iref, two fingers of the NB diode
+xmref REP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ Iref, two fingers of the NB diode
 
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
