@@ -37,8 +37,8 @@ With the new string the four starving devices were retuned. The figures below ar
 | Corner | drive_core, falling | drive_core, rising | drive, slot_margin | Edge (pulse) | Phase margin (bias_loop) | Start-up (bias_start) |
 |---|---|---|---|---|---|---|
 | tt | 1.46 | 1.44 | 1.41 | 3.03 ns | 71.7 deg | 591 ns |
-| ss_cold | 1.38 | 1.53 | 1.30 | 4.79 ns | 66.3 deg | 781 ns |
-| ff_hot | 1.75 | 1.64 | 1.67 | 2.64 ns | 79.3 deg | 587 ns |
+| ss_cold | 1.38 | 1.54 | 1.30 | 4.79 ns | 66.3 deg | 781 ns |
+| ff_hot | 1.75 | 1.65 | 1.67 | 2.64 ns | 79.3 deg | 587 ns |
 
 The X1 slots are 2.03, 3.08 and 1.78 ns on the falling edge and 1.10, 1.71 and 1.02 ns on the rising edge at tt, ss_cold and ff_hot (pulse bench, mid-rail). The reference current is 1.05 uA at tt, 0.76 uA at ss_cold and 1.28 uA at ff_hot, and REP sits within 9 mV of MID. The pulse bench shows no slot overlap at any corner, with a least gap of 84 ps at ff_hot, and the startup bench at tt gives 0 ns of overlap and a start-up of 3.00 us. NC now settles within 10% at 2014 ns at ss_cold, against 1816 ns before. The logic holds PH for 128 clocks (2.56 us) after the synchronised EN.
 
