@@ -27,7 +27,7 @@ cl2a phd2 0 20f
 cl2b s1b 0 20f
 cl2c s2b 0 20f
 
-.save v(vdd1) v(en2) @n.xdut1.xgen.xmref.nsg13_lv_pmos[ids] @n.xdut2.xgen.xmref.nsg13_lv_pmos[ids] v(xdut1.kick) v(xdut2.kick)
+.save v(vdd1) v(en2) @n.xdut1.xgen.xmref.nsg13_lv_nmos[ids] @n.xdut2.xgen.xmref.nsg13_lv_nmos[ids] v(xdut1.kick) v(xdut2.kick)
 
 .control
 set num_threads=1
@@ -38,8 +38,8 @@ let kick2 = 1
 tran 1n 3000n
 
 * FINAL VALUES OVER THE LAST 200 NS
-let i1 = abs(@n.xdut1.xgen.xmref.nsg13_lv_pmos[ids])
-let i2 = abs(@n.xdut2.xgen.xmref.nsg13_lv_pmos[ids])
+let i1 = abs(@n.xdut1.xgen.xmref.nsg13_lv_nmos[ids])
+let i2 = abs(@n.xdut2.xgen.xmref.nsg13_lv_nmos[ids])
 let late = time ge 2800n
 let i1end = mean(i1*late)/mean(late)
 let i2end = mean(i2*late)/mean(late)

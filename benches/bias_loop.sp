@@ -14,7 +14,7 @@ vph ph 0 0
 * The amplifier drives PBA and the rest of the generator reads PB. VINJ
 * carries the voltage injection and IINJ the current injection. Both are zero
 * at DC, so the loop stays closed there and keeps its operating point.
-xamp vddd 0 mid rep nb kick pba warvolt_bias_amp
+xamp vddd 0 rep mid nb kick pba warvolt_bias_amp
 vinj pb pba dc 0 ac 0
 iinj 0 pb dc 0 ac 0
 xgen vddd 0 en ph pb phd slot1 slot2 mid rep nb kick warvolt_pulse
@@ -29,7 +29,7 @@ set num_threads=1
 * The loop must sit at its working point, with REP held at MID and the
 * reference device carrying current, before its gain means anything.
 op
-let iref_ua = abs(@n.xgen.xmref.nsg13_lv_pmos[ids])*1e6
+let iref_ua = abs(@n.xgen.xmref.nsg13_lv_nmos[ids])*1e6
 let rep_error_mv = (v(rep) - v(mid))*1000
 let kick_v = v(kick)
 print iref_ua rep_error_mv kick_v

@@ -34,14 +34,14 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save v(vddd) @n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids] @n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids]
+save v(vddd) @n.xdut.xpulse.xgen.xmref.nsg13_lv_nmos[ids] @n.xdut.xpulse.xgen.xncd.nsg13_lv_nmos[ids]
 tran 1n 2.4u
 
 * REFERENCE CURRENT
 * The final value is the mean over the last 200 ns, before the start-up
 * hold of the logic ends. The start-up time is the last moment the current
 * lies more than 10% from it.
-let iref = abs(@n.xdut.xpulse.xgen.xmref.nsg13_lv_pmos[ids])
+let iref = abs(@n.xdut.xpulse.xgen.xmref.nsg13_lv_nmos[ids])
 let late = time ge 2.2u
 let iref_end = mean(iref*late)/mean(late)
 if iref_end < 100n

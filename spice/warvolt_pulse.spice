@@ -1,29 +1,38 @@
-* REPLICA UNIT
-* Seven series copies of the NMOS half of X1, scaled to 0.15/0.3 um, gates
-* fully on. Every diffusion here is shared with a neighbour, so z2 is used
-* on both sides.
-.subckt warvolt_pulse_rep7 TOP BOT VDDD VSS
-xn1 TOP VDDD n1 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn2 n1 VDDD n2 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn3 n2 VDDD n3 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn4 n3 VDDD n4 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn5 n4 VDDD n5 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn6 n5 VDDD n6 VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-xn7 n6 VDDD BOT VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
-.ends warvolt_pulse_rep7
+* REPLICA STRING
+* X1's PMOS as it conducts in the exchange, scaled to 16 series units of
+* 0.15/0.3 um with the gates at VSS and the well on VDDD. Every diffusion is
+* shared with a neighbour, so z2 is used on both sides.
+.subckt warvolt_pulse_replica TOP BOT VDDD VSS
+xp1 p1 VSS TOP VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp2 p2 VSS p1 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp3 p3 VSS p2 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp4 p4 VSS p3 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp5 p5 VSS p4 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp6 p6 VSS p5 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp7 p7 VSS p6 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp8 p8 VSS p7 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp9 p9 VSS p8 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp10 p10 VSS p9 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp11 p11 VSS p10 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp12 p12 VSS p11 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp13 p13 VSS p12 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp14 p14 VSS p13 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp15 p15 VSS p14 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp16 BOT VSS p15 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+.ends warvolt_pulse_replica
 
 .subckt warvolt_pulse_xor X A B VDDD VSS
-* The kit's XOR2 at about a third of its widths, so that a tap sees little load.
+* The kit's XOR2 at near-minimum widths, so that a tap sees little load and little charge is switched.
 xn0 n1 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xn1 n1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp0 n6 A VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp1 n1 B n6 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn4 n3 A VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xn3 X B n3 VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xn2 X n1 VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xp2 n5 A VDDD VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
-xp4 n5 B VDDD VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
-xp3 X n1 n5 VDDD sg13_lv_pmos w=0.34u l=0.13u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
+xp0 n6 A VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xp1 n1 B n6 VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xn4 n3 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn3 X B n3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn2 X n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp2 n5 A VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xp4 n5 B VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xp3 X n1 n5 VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 .ends warvolt_pulse_xor
 
 .subckt warvolt_pulse VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK
@@ -41,17 +50,10 @@ xdivlo DIVB DIVB MID MID sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=
 xdiven DIVB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * REPLICA LEG
-* The loop holds REP at mid-rail, so the replica string spans the lower half of the exchange.
-* 56 NMOS units carry about 1 uA at tt.
-xmref REP PB VDDD VDDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ Iref about 1 uA, 8x the PB diode
-xrep1 REP R1 VDDD VSS warvolt_pulse_rep7
-xrep2 R1 R2 VDDD VSS warvolt_pulse_rep7
-xrep3 R2 R3 VDDD VSS warvolt_pulse_rep7
-xrep4 R3 R4 VDDD VSS warvolt_pulse_rep7
-xrep5 R4 R5 VDDD VSS warvolt_pulse_rep7
-xrep6 R5 R6 VDDD VSS warvolt_pulse_rep7
-xrep7 R6 R7 VDDD VSS warvolt_pulse_rep7
-xrep8 R7 VSS VDDD VSS warvolt_pulse_rep7
+* The string runs from VDDD down to REP, which the loop holds at mid-rail, so each unit sees
+* the gate drive of X1 from the start of the exchange to past its end. The sink copies NB.
+xrep VDDD REP VDDD VSS warvolt_pulse_replica
+xmref REP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.17p ps=2.68u pd=1.34u $ Iref, two fingers of the NB diode
 
 * NMOS BIAS LINE
 xmnb NB PB VDDD VDDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the reference current
@@ -74,23 +76,29 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ X1 slot, 1.7 Iref, 3.1 ns at ss_cold
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=1.85u l=0.5u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u $ X1 slot, 1.5 Iref, 3.1 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
-xc1 S1 VSS cap_cmim w=1.45u l=1.45u $ 3.2 fF, most of the timing node
-xr1p T1 S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr1n T1 S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, to keep its crossover current low on a slow ramp
+xs1n S1N NC VSS VSS sg13_lv_nmos w=1.5u l=1u ng=10 as=0.33p ad=0.285p ps=6.2u pd=5.3u $ X2 slot, 2.5 Iref, long enough for the N2C guard too
+xc1 S1 VSS cap_cmim w=1.1u l=1.1u $ about 2 fF, sized with the stacked inverter's gates
+* The inverters are stacked two high, because the slow ramp on S1 and S2 drew crossover current
+* through both sides, about 60 fJ a cycle at ff_hot with single devices.
+xr1p T1 S1 r1p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr1p2 r1p S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr1n T1 S1 r1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr1n2 r1n S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DELAY CELL 2
 * T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
 xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot, 3.3 Iref, two fingers to share the precharged drain
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ X1 slot, 2 Iref, what the edge leaves at ss_cold
-xc2 S2 VSS cap_cmim w=1.45u l=1.45u $ as cell 1
-xr2p T2 S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr2n T2 S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xs2n S2N NC VSS VSS sg13_lv_nmos w=1.35u l=1u ng=9 as=0.279p ad=0.279p ps=5.22u pd=5.22u $ X1 slot, 2.25 Iref, 1.4 times the rising exchange at tt
+xc2 S2 VSS cap_cmim w=1.1u l=1.1u $ as cell 1
+xr2p T2 S2 r2p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2p2 r2p S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2n T2 S2 r2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr2n2 r2n S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SLOT DECODE
 * PHD runs through the same XOR and AND as SLOT1, so that the two line up.
@@ -105,20 +113,22 @@ xa1n1 A1B D1 a1m VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.0
 xa1n2 a1m EN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xa1p1 A1B D1 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 xa1p2 A1B EN VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xa2n1 A2B D2 a2m VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xa2n2 a2m EN VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xa2p1 A2B D2 VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xa2p2 A2B EN VDDD VDDD sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xa2n1 A2B D2 a2m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xa2n2 a2m EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xa2p1 A2B D2 VDDD VDDD sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xa2p2 A2B EN VDDD VDDD sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * OUTPUTS
-* Each drives about 20 fF. PHD and SLOT1 are balanced so that PHD falls as SLOT1 rises.
+* Each drives about 20 fF. PHD and SLOT1 are balanced so that PHD falls as SLOT1 rises. Both keep
+* their drive, because a slower SLOT1 edge turns X1 on later and the falling exchange grew by 4 to 6%.
 xo0n PHD A0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xo0p PHD A0B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xo1n SLOT1 A1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xo1p SLOT1 A1B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* SLOT2 is a NOR with SLOT1 itself, so it rises only once SLOT1 has fallen.
-xo2n1 SLOT2 A2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xo2n2 SLOT2 SLOT1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SLOT2 is a NOR with SLOT1 itself, so it rises only once SLOT1 has fallen. Its NMOS and gate are
+* smaller than SLOT1's, and its series PMOS stay wide to hold the gap after SLOT1.
+xo2n1 SLOT2 A2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo2n2 SLOT2 SLOT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xo2p1 o2m SLOT1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo2p2 SLOT2 A2B o2m VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
