@@ -80,7 +80,7 @@ xs1p S1P PB VDDD VDDD sg13_lv_pmos w=1.85u l=0.5u ng=1 as=0.629p ad=0.629p ps=4.
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xs1n S1N NC VSS VSS sg13_lv_nmos w=1.5u l=1u ng=10 as=0.33p ad=0.285p ps=6.2u pd=5.3u $ X2 slot, 2.5 Iref, long enough for the N2C guard too
-xc1 S1 VSS cap_cmim w=1.1u l=1.1u $ about 2 fF, sized with the stacked inverter's gates
+xc1 S1 VSS cap_cmim w=1.15u l=1.15u $ 2.2 fF, the smallest square MIM the kit allows (MIM.a, MIM.f)
 * The inverters are stacked two high, because the slow ramp on S1 and S2 drew crossover current
 * through both sides, about 60 fJ a cycle at ff_hot with single devices.
 xr1p T1 S1 r1p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -94,7 +94,7 @@ xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u p
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xs2n S2N NC VSS VSS sg13_lv_nmos w=1.35u l=1u ng=9 as=0.279p ad=0.279p ps=5.22u pd=5.22u $ X1 slot, 2.25 Iref, 1.4 times the rising exchange at tt
-xc2 S2 VSS cap_cmim w=1.1u l=1.1u $ as cell 1
+xc2 S2 VSS cap_cmim w=1.15u l=1.15u $ as cell 1
 xr2p T2 S2 r2p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2p2 r2p S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr2n T2 S2 r2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
