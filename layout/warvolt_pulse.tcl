@@ -26,18 +26,14 @@ set devices {
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD
     xsudn sg13_lv_nmos 4 1 1 KICK NB VSS VSS
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS
-    xs1p sg13_lv_pmos 2.05 0.5 1 S1P PB VDDD VDDD
+    xs1p sg13_lv_pmos 1.85 0.5 1 S1P PB VDDD VDDD
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS
-    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS
-    xr1p sg13_lv_pmos 0.3 0.13 1 T1 S1 VDDD VDDD
-    xr1n sg13_lv_nmos 0.15 0.13 1 T1 S1 VSS VSS
-    xs2p sg13_lv_pmos 4.4 0.5 2 S2P PB VDDD VDDD
+    xs1n sg13_lv_nmos 1.5 1 10 S1N NC VSS VSS
+    xs2p sg13_lv_pmos 4 0.5 2 S2P PB VDDD VDDD
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS
     xs2n sg13_lv_nmos 1.35 1 9 S2N NC VSS VSS
-    xr2p sg13_lv_pmos 0.3 0.13 1 T2 S2 VDDD VDDD
-    xr2n sg13_lv_nmos 0.15 0.13 1 T2 S2 VSS VSS
     xa0n1 sg13_lv_nmos 0.2 0.13 1 A0B D0 a0m VSS
     xa0n2 sg13_lv_nmos 0.2 0.13 1 a0m VDDD VSS VSS
     xa0p1 sg13_lv_pmos 0.25 0.13 1 A0B D0 VDDD VDDD
@@ -58,6 +54,17 @@ set devices {
     xo2n2 sg13_lv_nmos 0.3 0.13 1 SLOT2 SLOT1 VSS VSS
     xo2p1 sg13_lv_pmos 2 0.13 1 o2m SLOT1 VDDD VDDD
     xo2p2 sg13_lv_pmos 2 0.13 1 SLOT2 A2B o2m VDDD
+}
+
+# Delay-cell inverters, stacked two high. Each side is one generated device
+# of two fingers whose middle strip is left open, so that the inner node
+# (r1p, r1n and so on) costs no track.
+#   name device w l top gate bottom bulk
+set stacks {
+    xr1p sg13_lv_pmos 0.3 0.13 T1 S1 VDDD VDDD
+    xr1n sg13_lv_nmos 0.15 0.13 T1 S1 VSS VSS
+    xr2p sg13_lv_pmos 0.3 0.13 T2 S2 VDDD VDDD
+    xr2n sg13_lv_nmos 0.15 0.13 T2 S2 VSS VSS
 }
 
 # XOR2, drawn once for each instance below. Nets other than the pins and the
@@ -107,8 +114,8 @@ set slot_path {S1 S2 T1 T2 PH D0 D1 D2 A0B A1B A2B SLOT1 SLOT2 PHD S1P S1N S2P S
 # at an offset from its right end; the others stand right of the trunks.
 #   name size top bottom channel offset
 set caps {
-    xc1 1.45 S1 VSS 0 26
-    xc2 1.45 S2 VSS 0 10
+    xc1 1.15 S1 VSS 0 26
+    xc2 1.15 S2 VSS 0 10
     xcnb 11.5 NB VSS - -
     xcnc 11.5 NC VSS - -
 }
@@ -133,6 +140,9 @@ proc entry {inst device w l nf drain gate source bulk} {
 set table {}
 foreach {inst device w l nf drain gate source bulk} $devices {
     dict set table $inst [entry $inst $device $w $l $nf $drain $gate $source $bulk]
+}
+foreach {inst device w l top gate bottom bulk} $stacks {
+    dict set table $inst [list $inst $device $w $l 2 [list $bottom - $top] $gate $bulk]
 }
 foreach {xor x a b} $xors {
     set pins [dict create X $x A $a B $b VDDD VDDD VSS VSS]
@@ -496,7 +506,10 @@ foreach {inst size top_net bottom_net channel offset} $caps {
     box values {*}[um $cx $cy $cx $cy]
     getcell $cell child 0 0
     identify $inst
-    rect mimcc [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + 0.6}] [expr {$cy + 0.6}]
+
+    # The generator draws no Vmim cut in a plate under 2 um, so a contact of
+    # 1.14 um is painted, which holds exactly one cut.
+    rect mimcc [expr {$cx - 0.57}] [expr {$cy - 0.57}] [expr {$cx + 0.57}] [expr {$cy + 0.57}]
 
     # Bottom plate
     set bx [expr {$cx + $half + 0.6}]
