@@ -122,7 +122,7 @@ test: logic unit layout extracted
 	exit $$status
 
 # Block benches at the supply, process and capacitor crossings, outside CI
-crossings: logic
+crossings: logic layout extracted
 	tclsh scripts/crossings.tcl doc/crossings.md
 
 # The regulation run that once stopped with "timestep too small", kept as a case

@@ -26,11 +26,11 @@ set devices {
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD
     xsudn sg13_lv_nmos 4 1 1 KICK NB VSS VSS
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS
-    xs1p sg13_lv_pmos 1.85 0.5 1 S1P PB VDDD VDDD
+    xs1p sg13_lv_pmos 1.9 0.5 1 S1P PB VDDD VDDD
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS
-    xs1n sg13_lv_nmos 1.5 1 10 S1N NC VSS VSS
-    xs2p sg13_lv_pmos 4 0.5 2 S2P PB VDDD VDDD
+    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS
+    xs2p sg13_lv_pmos 4.4 0.5 2 S2P PB VDDD VDDD
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS
     xs2n sg13_lv_nmos 1.35 1 9 S2N NC VSS VSS

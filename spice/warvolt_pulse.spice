@@ -76,10 +76,10 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=1.85u l=0.5u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u $ X1 slot, 1.5 Iref, 3.1 ns at ss_cold
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=1.9u l=0.5u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ X1 slot, 1.6 Iref, 3.1 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=1.5u l=1u ng=10 as=0.33p ad=0.285p ps=6.2u pd=5.3u $ X2 slot, 2.5 Iref, long enough for the N2C guard too
+xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
 xc1 S1 VSS cap_cmim w=1.15u l=1.15u $ 2.2 fF, the smallest square MIM the kit allows (MIM.a, MIM.f)
 * The inverters are stacked two high, because the slow ramp on S1 and S2 drew crossover current
 * through both sides, about 60 fJ a cycle at ff_hot with single devices.
@@ -90,7 +90,7 @@ xr1n2 r1n S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 
 * DELAY CELL 2
 * T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
-xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ X2 slot, 3.3 Iref, two fingers to share the precharged drain
+xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u $ X2 slot, 3.7 Iref, two fingers to share the precharged drain
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xs2n S2N NC VSS VSS sg13_lv_nmos w=1.35u l=1u ng=9 as=0.279p ad=0.279p ps=5.22u pd=5.22u $ X1 slot, 2.25 Iref, 1.4 times the rising exchange at tt

@@ -21,4 +21,4 @@ The larger plates lengthen the slots on the schematic by about 5% (`signoff sim 
 | x2_slot_ns | 1.241 | 1.288 |
 | e_edge_fj | 122.3 | 122.3 |
 
-The starving devices were not retrimmed for the extra 0.18 fF.
+At ss_cold the edge grew from 4.79 to 4.99 ns against 5 ns. Three starving devices were then widened about 5 to 10% (xs1p 1.85 to 1.9 um, xs1n 1.5 to 1.65 um, xs2p 4.0 to 4.4 um), while xs2n keeps 1.35 um, because a wider xs2n cut the rising X1 slot over its exchange from 1.48 to 1.31 at tt (drive_core, schematic). The edge is then 4.79 ns at ss_cold (pulse bench, schematic), and drive_core at tt gives 1.55 on the falling edge and 1.48 on the rising edge (schematic).
