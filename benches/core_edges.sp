@@ -9,6 +9,11 @@ Warvolt driver core edges, X1 slot margin and edge time under mismatch
 .param vdd=1.2 vddd=1.2
 .csparam vddd_v={vddd}
 
+* At reltol=1e-3 two of 20 mismatch samples stopped with "timestep too
+* small" at node vddd during an exchange, so this deck runs tighter, as the
+* drive decks do.
+.options reltol=1e-4
+
 * SUPPLIES
 * VIN is held at 0 V from the start, as in TM_DRV once the tester has pulled
 * it down, so VMAX follows VDDD.
