@@ -11,6 +11,11 @@ Warvolt output capability at 0.32 V and the full fire rate
 * cycle fires every second clock.
 .param vdd=1.2 vddd=1.2 vref_level=0.40
 
+* At reltol=1e-3 the ff_hot run stopped with "timestep too small" 252 ns in,
+* while the slot bias was still starting and the delay cells' stacked
+* inverters sat near their threshold, so this deck runs tighter.
+.options reltol=1e-4
+
 
 xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
 
