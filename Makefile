@@ -54,22 +54,22 @@ $(PULSE_NETLIST): $(PULSE) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
 	signoff extract $(BUILD)/layout/warvolt_core_extract_pulse.toml warvolt_pulse
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_pulse.spice $@ spice/warvolt_pulse.spice partial
 
-$(SWITCHES): layout/warvolt_switches.tcl
+$(SWITCHES): layout/warvolt_switches.tcl layout/drawing.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(DRIVER): layout/warvolt_driver.tcl spice/warvolt_driver.spice
+$(DRIVER): layout/warvolt_driver.tcl spice/warvolt_driver.spice layout/drawing.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(BIAS_AMP): layout/warvolt_bias_amp.tcl
+$(BIAS_AMP): layout/warvolt_bias_amp.tcl layout/drawing.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(PULSE): layout/warvolt_pulse.tcl
+$(PULSE): layout/warvolt_pulse.tcl layout/drawing.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@

@@ -1,4 +1,5 @@
 # Run from the project root, as in the Makefile's layout target
+source layout/drawing.tcl
 set out build/layout
 file mkdir $out
 cd $out
@@ -28,33 +29,6 @@ set ports {VDDD VSS MID REP NB KICK PB}
 set track_pitch 1.0
 set trunk_width 0.3
 set trunk_pitch 0.8
-
-proc um {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3fum $value]}
-    return $values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[um $x1 $y1 $x2 $y2]
-    paint $layer
-}
-
-# Bounding box of one layer of a generated cell, inside a window
-proc extent {cell layer {window {-500 -500 500 500}}} {
-    load $cell
-    select clear
-    box values {*}[um {*}$window]
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return $bounds
-}
-
-# A via of one cut with its two metals, centred on x y
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # DEVICES
 # Every terminal leaves its device on a vertical Metal2 riser: the gate at the
@@ -103,7 +77,7 @@ foreach {inst device w l drain gate source bulk} $devices {
     foreach strip {0 1} net [list $source $drain] {
         set sx [expr {$strip ? $last : $first}]
         rect metal1 [expr {$sx - 0.13}] -$half [expr {$sx + 0.13}] $half
-        via via1 $sx 0
+        cut via1 $sx 0
         lappend risers [list $net $sx -0.15]
     }
 
@@ -115,14 +89,14 @@ foreach {inst device w l drain gate source bulk} $devices {
     set gx [expr {$first - 0.6}]
     set gy [expr {$oy + ($py1 + $py2) / 2.0}]
     rect metal1 [expr {$gx - 0.15}] [expr {$oy + $py1 - 0.025}] [expr {$ox + $px1 + 0.1}] [expr {$oy + $py2 + 0.025}]
-    via via1 $gx $gy
+    cut via1 $gx $gy
     lappend risers [list $gate $gx [expr {$gy - 0.15}]]
 
     # Guard ring
     set rx [expr {$last + 0.6}]
     set ry [expr {$oy + ($ry1 + $ry2) / 2.0}]
     rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
-    via via1 $rx $ry
+    cut via1 $rx $ry
     lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
 }
 set width $x
@@ -154,7 +128,7 @@ dict for {net ty} $tracks {
         lassign $riser rnet rx ry
         if {$rnet ne $net} continue
         rect metal2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] [expr {$ty + 0.15}]
-        via via2 $rx $ty
+        cut via2 $rx $ty
         lappend xs $rx
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
@@ -162,7 +136,7 @@ dict for {net ty} $tracks {
     if {[dict exists $trunk $net]} {
         set tx [dict get $trunk $net]
         set x2 [expr {$tx + 0.15}]
-        via via3 $tx $ty
+        cut via3 $tx $ty
         dict lappend spans $net $ty
     } else {
         dict set labels $net [list metal3 [expr {$x2 - 1.0}] [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]]
@@ -185,7 +159,7 @@ identify $inst
 set bar [expr {$cy - $half + 0.4}]
 set tx [dict get $trunk $bottom_net]
 rect metal5 [expr {$tx - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
-via via4 $tx $bar
+cut via4 $tx $bar
 dict lappend spans $bottom_net $bar
 
 set pad_x [expr {$cx - $half - 1.5}]
@@ -194,7 +168,7 @@ set tx [dict get $trunk $top_net]
 rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
 rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
 rect metal5 [expr {$tx - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
-via via4 $tx $pad_y
+cut via4 $tx $pad_y
 dict lappend spans $top_net $pad_y
 
 # TRUNKS AND PORTS
@@ -205,21 +179,7 @@ dict for {net tx} $trunk {
     rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
     dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
 }
-set index 1
-foreach net $ports {
-    lassign [dict get $labels $net] layer x1 y1 x2 y2
-    box values {*}[um $x1 $y1 $x2 $y2]
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
+label_ports $ports $labels
 
 # CHECK AND WRITE
-select top cell
-drc check
-drc catchup
-puts "drc: [drc listall count total]"
-gds write warvolt_bias_amp.gds
-quit -noprompt
+finish warvolt_bias_amp

@@ -1,4 +1,5 @@
 # Run from the project root, as in the Makefile's layout target
+source layout/drawing.tcl
 set schematic [file normalize spice/warvolt_driver.spice]
 set out build/layout
 file mkdir $out
@@ -43,33 +44,6 @@ set well_gap 2.0
 set row_gap 1.5
 set lane_space 1.0
 set spine_space 0.4
-
-proc um {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3fum $value]}
-    return $values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[um [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Bounding box of one layer of a generated cell, inside a window
-proc extent {cell layer {window {-500 -500 500 500}}} {
-    load $cell
-    select clear
-    box values {*}[um {*}$window]
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return $bounds
-}
 
 proc value {text} {
     return [expr {double([string map {u ""} $text])}]
@@ -475,21 +449,7 @@ foreach net $order {
     dict set pin $net [list metal2 [expr {$sx - $width / 2.0}] [expr {$y2 - 0.5}] \
         [expr {$sx + $width / 2.0}] $y2]
 }
-set index 1
-foreach net $ports {
-    lassign [dict get $pin $net] layer x1 y1 x2 y2
-    box values {*}[um $x1 $y1 $x2 $y2]
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
+label_ports $ports $pin
 
 # CHECK AND WRITE
-select top cell
-drc check
-drc catchup
-puts "drc: [drc listall count total]"
-gds write warvolt_driver.gds
-quit -noprompt
+finish warvolt_driver

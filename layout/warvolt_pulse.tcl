@@ -1,4 +1,5 @@
 # Run from the project root, as in the Makefile's layout target
+source layout/drawing.tcl
 set out build/layout
 file mkdir $out
 cd $out
@@ -184,33 +185,6 @@ foreach pair $floorplan {
 }
 
 
-proc um {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3fum $value]}
-    return $values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[um $x1 $y1 $x2 $y2]
-    paint $layer
-}
-
-# Bounding box of one layer of a generated cell, inside a window
-proc extent {cell layer {window {-500 -500 500 500}}} {
-    load $cell
-    select clear
-    box values {*}[um {*}$window]
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return $bounds
-}
-
-# A via of one cut with its two metals, centred on x y
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # DEVICE CELLS
 # Every terminal leaves its device on a vertical riser: the gate at the left
 # end of a gate contact, each strip from its contact, and the guard ring to
@@ -255,14 +229,14 @@ proc make {device w l nf} {
 # drops on Metal4, so that it never meets the risers from below, and its
 # Metal2 and Metal3 stubs run up to reach the minimum area.
 proc terminal {net x y side} {
-    via via1 $x $y
+    cut via1 $x $y
     if {$side > 0} {
         return [list $net $x [expr {$y - 0.15}] metal2]
     }
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
-    via via2 $x $y
+    cut via2 $x $y
     rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.75}]
-    via via3 $x $y
+    cut via3 $x $y
     return [list $net $x [expr {$y + 0.15}] metal4]
 }
 
@@ -466,8 +440,8 @@ set trunk_right $x
 # and a TopVia1 pad to its left. Via4 keeps 0.81 um from the plate's MIM.
 proc stack {x y top} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 $x $y
-    via via4 $x $y
+    cut via3 $x $y
+    cut via4 $x $y
     if {$top} {
         rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -536,7 +510,7 @@ foreach route $routes {
             lassign $riser rnet rx ry layer
             if {$rnet ne $net} continue
             rect $layer [expr {$rx - 0.1}] [expr {min($ry, $ty - 0.15)}] [expr {$rx + 0.1}] [expr {max($ry, $ty + 0.15)}]
-            via [expr {$layer eq "metal2" ? "via2" : "via3"}] $rx $ty
+            cut [expr {$layer eq "metal2" ? "via2" : "via3"}] $rx $ty
             lappend xs $rx
         }
         foreach landing $landings {
@@ -548,7 +522,7 @@ foreach route $routes {
         if {[dict exists $trunk $net]} {
             set tx [dict get $trunk $net]
             set x2 [expr {$tx + 0.15}]
-            via via3 $tx $ty
+            cut via3 $tx $ty
             dict lappend spans $net $ty
         }
         rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
@@ -578,7 +552,7 @@ foreach {inst size top_net bottom_net channel offset} $caps {
     # Bottom plate
     set bar [expr {$cy - $half + 0.4}]
     rect metal5 [expr {[dict get $trunk $bottom_net] - 0.15}] [expr {$bar - 0.3}] [expr {$cx - $half + 1.0}] [expr {$bar + 0.3}]
-    via via4 [dict get $trunk $bottom_net] $bar
+    cut via4 [dict get $trunk $bottom_net] $bar
     dict lappend spans $bottom_net $bar
 
     # Top plate
@@ -587,7 +561,7 @@ foreach {inst size top_net bottom_net channel offset} $caps {
     rect metal6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] $cx [expr {$pad_y + 0.82}]
     rect via5 [expr {$pad_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$pad_x + 0.31}] [expr {$pad_y + 0.31}]
     rect metal5 [expr {[dict get $trunk $top_net] - 0.15}] [expr {$pad_y - 0.31}] $pad_x [expr {$pad_y + 0.31}]
-    via via4 [dict get $trunk $top_net] $pad_y
+    cut via4 [dict get $trunk $top_net] $pad_y
     dict lappend spans $top_net $pad_y
 
     set cap_y [expr {$cap_y + 2 * $half + 2.5}]
@@ -603,21 +577,7 @@ dict for {net tx} $trunk {
     rect metal4 [expr {$tx - $trunk_width / 2.0}] $y1 [expr {$tx + $trunk_width / 2.0}] $y2
     dict set labels $net [list metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$y2 - 1.0}] [expr {$tx + $trunk_width / 2.0}] $y2]
 }
-set index 1
-foreach net $ports {
-    lassign [dict get $labels $net] layer x1 y1 x2 y2
-    box values {*}[um $x1 $y1 $x2 $y2]
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
+label_ports $ports $labels
 
 # CHECK AND WRITE
-select top cell
-drc check
-drc catchup
-puts "drc: [drc listall count total]"
-gds write $cell_name.gds
-quit -noprompt
+finish $cell_name

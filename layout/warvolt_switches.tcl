@@ -1,4 +1,5 @@
 # Run from the project root, as in the Makefile's layout target
+source layout/drawing.tcl
 set out build/layout
 file mkdir $out
 cd $out
@@ -30,28 +31,6 @@ set trunks {
 }
 set ports {VIN VOUT VSS VMAX P1 N1 N2S N2C C1T C1B C2T C2B}
 set trunk_space 0.6
-
-proc um {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3fum $value]}
-    return $values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[um $x1 $y1 $x2 $y2]
-    paint $layer
-}
-
-# Bounding box of one layer of a generated cell, inside a window
-proc extent {cell layer {window {-500 -500 500 500}}} {
-    load $cell
-    select clear
-    box values {*}[um {*}$window]
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return $bounds
-}
 
 # DEVICES
 set rows {}
@@ -180,9 +159,4 @@ foreach net $ports {
 }
 
 # CHECK AND WRITE
-select top cell
-drc check
-drc catchup
-puts "drc: [drc listall count total]"
-gds write warvolt_switches.gds
-quit -noprompt
+finish warvolt_switches
