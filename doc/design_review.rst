@@ -69,12 +69,15 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - A constant-gm bias halves the slot from -40 C to 105 C while the
        exchange gets no faster.
      - medium
-     - The starving current is set by a string of scaled copies of X1's
-       NMOS half from mid-rail to VSS. A replica held at mid-rail alone
-       over-tracked at ss_cold.
-     - Rows slot_margin (drive bench; missed at ss_cold, see
-       signoff/pending) and edge_time (pulse bench); the crossings are
-       pending.
+     - The starving current is set by a string of 16 scaled copies of
+       X1's PMOS from VDDD down to a node held at mid-rail, since X1 is a
+       PMOS alone. A replica held at mid-rail alone over-tracked at
+       ss_cold, and the earlier NMOS string stopped tracking once X1
+       became a PMOS.
+     - Rows slot_margin (drive bench: 1.44 / 1.32 / 1.70 at tt / ss_cold
+       / ff_hot in CI), edge_time (pulse bench) and slot_margin_mismatch
+       (core_edges bench, missed, see signoff/pending); the crossings are
+       recorded in doc/crossings.md.
    * - R8
      - Nine regulation runs of 12 CPU minutes do not fit the 30 minute CI
        aim, and a window not aligned to packets is off by about 6%.
@@ -166,19 +169,21 @@ signoff/pending with its figure.
      - high
      - Fixed. The loop amplifier is its own leaf, warvolt_bias_amp, and the
        bias_loop bench breaks the loop at its output by Middlebrook's double
-       injection: 75.7 / 55.7 / 84.2 degrees at tt / ss_cold / ff_hot
-       (signoff sim, schematic).
+       injection: 70.3 / 64.0 / 78.6 degrees at tt / ss_cold / ff_hot
+       with the amplifier drawn and extracted and the PMOS replica (CI run
+       on a clean clone).
      - Row bias_loop_stability at every corner.
    * - D4
      - At ss_cold the X1 exchange takes 2.5 ns against a 1.9 ns slot
        (margin 0.76).
      - medium
-     - Partly. The four starving devices are now sized apart, so the X1
-       slots run 3.1 ns and the X2 slots 1.0 ns at ss_cold within the 5 ns
-       edge. X1 became a PMOS, which the slot bias replica does not copy
-       yet. In CI the row gives 1.28 at ss_cold but 1.10 at tt and 1.20 at
-       ff_hot, where the slot no longer tracks the exchange.
-     - Row slot_margin; pending.
+     - Fixed at the corners. The four starving devices are sized apart,
+       and the replica copies X1's PMOS, so the slot tracks the exchange:
+       1.44 / 1.32 / 1.70 at tt / ss_cold / ff_hot with the edge at 3.03 /
+       4.79 / 2.63 ns (CI run on a clean clone). Under mismatch the slot
+       spreads too far (0.99 to 1.97 over 20 samples at tt).
+     - Rows slot_margin and edge_time at every corner; row
+       slot_margin_mismatch, pending.
    * - D5
      - SLOT1 and SLOT2 cross over at every slot boundary, 2.0 ns in all at
        ff_hot during start-up.
@@ -216,17 +221,20 @@ signoff/pending with its figure.
      - high
      - Fixed. The decode is custom (fewer device evaluations), the
        extracted switches are merged back into seven devices, and the
-       start-up run ends at 5.2 us. CI took 121 CPU-minutes and 982 s on 8
-       cores, with no run over 627 s.
+       start-up run ends at 5.2 us. CI took 137 CPU-minutes and 1154 s on
+       8 cores, with no run over 15 CPU-minutes.
      - CPU time printed by .ci/run; per-bench times in the README.
    * - D10
      - A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW
        stopped with "timestep too small" during a near-balanced comparator
        decision.
      - high
-     - Open. The same run now ends normally at two later commits, and a
+     - Open. The same run now ends normally at later commits, and a
        comparator run at exactly zero overdrive also ends normally, so the
-       stop is not reproduced and its cause is not found.
+       stop is not reproduced and its cause is not found. Stops of the same
+       kind came back at reltol=1e-3 in two core_edges mismatch samples and
+       in the capability run at ff_hot, during the bias start, so those
+       decks run at reltol=1e-4 like the drive decks.
      - make timestep-case; item timestep_case in signoff/pending.
    * - E1
      - X1 sized for the slot margin at ss_cold needs more gate energy than

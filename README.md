@@ -35,38 +35,57 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that feeds the bias-loop block from the corner's supply. The seven switches are simulated from their extracted layout (capacitance only, fingers merged), and every other block from its schematic, which is what "extracted switches" means below. tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that runs the capability deck at reltol=1e-4. The seven switches and the loop amplifier are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and every other block from its schematic, which is what "extracted switches" means below. The drivers and the pulse generator are drawn as well, but their first layouts miss their timing, so only the driver core's own configuration simulates them extracted (last row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.321 / 0.320 | 0.326 / 0.324 / 0.323 |
-| Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.1 | 11.1 |
-| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 62.5 | 65.5 | 50.6 |
+| Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.4 | 11.1 |
+| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 62.7 | 65.5 | 50.8 |
 | Start-up from EN at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
-| No-load input current (uA) | at most 30 at tt | 15.8 | | |
-| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 24.5 | 24.0 | 23.9 |
-| Drive saving of the core alone, drive_core (%) | at least 28; stretch 38 | 25.9 | 25.3 | 25.3 |
-| Bias start-up from a VDDD ramp (ns) | at most 2000 | 920 | 1647 | 1161 |
-| Bias loop phase margin (degrees) | at least 45 | 75.7 | 55.7 | 84.2 |
+| No-load input current (uA) | at most 30 at tt | 15.4 | | |
+| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 25.1 | 24.1 | 24.4 |
+| Drive saving of the core alone, drive_core, drivers and pulse generator drawn and extracted (%) | at least 28; stretch 38 | 3.7 | -2.1 | 4.7 |
+| Bias start-up from a VDDD ramp (ns) | at most 2000 | 630 | 828 | 603 |
+| Bias loop phase margin, amplifier extracted (degrees) | at least 45 | 70.3 | 64.0 | 78.6 |
 | CDEC, lowest at 0.30 to 0.35 V, -40 to 105 C (nF) | at least 4.5 | 5.14 | 4.73 | 5.45 |
-| Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.80 | 0.87 | 2.44 |
-| S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 41.9 |
+| Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.79 | 0.87 | 2.43 |
+| S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 40.9 |
 | S1 current with VDDD 0.24 V below VIN (uA) | at most 6 | 0.005 | 0.000002 | 1.02 |
-| X1 slot over exchange time | at least 1.25 | 1.10 | 1.28 | 1.20 |
-| Phase edge to end of slot 2 (ns) | at most 5 | 2.47 | 4.78 | 1.97 |
+| X1 slot over exchange time | at least 1.25 | 1.44 | 1.32 | 1.70 |
+| Phase edge to end of slot 2 (ns) | at most 5 | 3.03 | 4.79 | 2.63 |
 | Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 0 |
 | Comparator errors at 1 mV | 0 | 0 | 0 | 0 |
 | Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.79 | | |
 | N1 guard trip, 20 mismatch samples (V) | at most 0.1 at tt | 0.348 to 0.363 | | |
 | N2C guard trip, 20 mismatch samples (V) | at most 0.5 at tt | 0.478 to 0.494 | | |
+| X1 slot over exchange time on the worse edge, 20 mismatch samples | at least 1.25 at tt | 0.99 to 1.97 | | |
+| Phase edge to end of slot 2 on the slower edge, 20 mismatch samples (ns) | at most 5 at tt | 2.66 to 3.75 | | |
 
-Rows that are missed (drive saving, slot margin, the N1 guard's trip point) stand in signoff/pending with their reasons.
+Rows that are missed (drive saving on the converter and on the drawn core, the slot margin under mismatch, the N1 guard's trip point) stand in signoff/pending with their reasons.
 
-The drive and drive_core decks run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (doc/notes/power-switch-layout.md). The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, same run).
+The drive and drive_core decks run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches"). The core_edges and capability decks run at reltol=1e-4 too, because at 1e-3 some of their runs stopped with "timestep too small". The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, same run).
 
-The drawn switches (`make picture`, from build/layout/warvolt_switches.gds) pass the kit's DRC and match the schematic in LVS:
+### Layout
+
+Four cells are drawn in Magic from the kit's device generators, one Tcl script each in layout/, and `make layout` builds them into build/layout/. In the CI run above all four pass the kit's KLayout DRC deck with no violation and match their schematics in LVS (signoff run on the driver core's configuration).
+
+| Cell | Area (um2) | Extracted wiring | Simulated extracted in |
+|---|---|---|---|
+| warvolt_switches | 4506 | 993 fF, fingers merged into the seven devices | every converter and core bench |
+| warvolt_bias_amp | 2785 | 46 fF | every converter and core bench |
+| warvolt_pulse | 13055 | 570 fF | drive_core only |
+| warvolt_driver | 16824 | 840 fF | drive_core only |
+
+The first floor plans of the pulse generator and the driver give every device its own guard ring and run every net through channels between rows. That puts 20 to 54 fF on nets that the schematic loads with a few gates, so the extracted pulse generator's edge is about 13 ns at tt (3.0 ns on the schematic), and the extracted driver no longer completes the exchange. The converter's benches therefore simulate these two blocks from their schematics until they are redrawn with shared rings and abutted devices (signoff/pending, item layout).
 
 ![Drawn power switches](doc/warvolt_switches.png)
+
+![Drawn pulse generator](doc/warvolt_pulse.png)
+
+![Drawn driver](doc/warvolt_driver.png)
+
+The pictures are drawn by `make picture` from the built GDS files.
 
 ### Simulation time
 
@@ -97,14 +116,14 @@ make typical
 make test
 ```
 
-`make test` builds the logic for d_cosim and the switch layout, extracts the switches (Magic through `signoff extract`, with the fingers of each switch merged into one device by scripts/merge_fingers.tcl), runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL. .ci/run prints the wall time and the CPU time of `make test`.
+`make test` builds the logic for d_cosim and the four layouts, extracts the switches and the pulse generator (Magic through `signoff extract`, with their fingers merged back into the schematic's devices by scripts/merge_fingers.tcl), runs the unit tests of the measurement script, runs `signoff run` on each configuration in signoff/, and prints the open items in signoff/pending. It fails on SIGNOFF FAIL. .ci/run prints the wall time and the CPU time of `make test`.
 
 Other targets run outside CI:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the switches and the MIM unit into build/layout/ |
-| `make picture` | redraws doc/warvolt_switches.png from the built layout (KLayout in batch) |
+| `make layout` | draws the switches, the driver, the pulse generator, its loop amplifier and one MIM unit into build/layout/ |
+| `make picture` | redraws the three layout pictures in doc/ from the built layouts (KLayout in batch) |
 | `make mim_unit` | prints the extracted plate capacitance of one MIM unit to the substrate |
 | `make crossings` | runs each block's shortest bench at the five crossings and writes doc/crossings.md |
 | `make timestep-case` | reruns the regulation point that once stopped with "timestep too small" |
@@ -119,14 +138,15 @@ The project needs the `signoff` command of this machine, which judges every figu
 |---|---|
 | spice/ | one subcircuit per block, and the levels that join them: warvolt (top), warvolt_power (switches, capacitors, CDEC), warvolt_edge (delay line and its bias amplifier) |
 | rtl/warvolt_logic.sv | regulation logic |
-| layout/ | Magic scripts of the drawn cells (the seven switches) and of one MIM unit |
+| layout/ | Magic scripts of the drawn cells (switches, driver, pulse generator, loop amplifier) and of one MIM unit, with the helpers they share |
 | benches/ | ngspice decks, named as the rows name them |
 | scripts/packet_window.tcl | regulation figures over whole packet periods |
-| scripts/merge_fingers.tcl | merges the extracted fingers of each switch into one device (make extracted) |
+| scripts/merge_fingers.tcl | merges the extracted fingers of each switch, and of the pulse generator's devices, back into the schematic's devices (make extracted) |
 | scripts/mim_unit_parasitics.tcl | plate capacitance of the extracted MIM unit (make mim_unit) |
 | scripts/crossings.tcl | block benches at the crossings, written to doc/crossings.md (make crossings) |
 | tests/ | tests of the measurement script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core, crossings/ for the runs outside CI), locked limits and open items |
 | doc/design_review.rst | review findings and the runs that cover them |
 | doc/notes/ | design failures met on the way, with cause and fix |
-| doc/warvolt_switches.png | the drawn switches (make picture) |
+| doc/warvolt_*.png | the drawn switches, pulse generator and driver (make picture) |
+| doc/crossings.md | block benches at the five crossings (generated by make crossings) |
