@@ -4,21 +4,21 @@
 * shared with a neighbour, so z2 is used on both sides.
 .subckt warvolt_pulse_replica TOP BOT VDDD VSS
 xp1 p1 VSS TOP VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp2 p2 VSS p1 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp3 p3 VSS p2 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp4 p4 VSS p3 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp5 p5 VSS p4 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp6 p6 VSS p5 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp7 p7 VSS p6 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp8 p8 VSS p7 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp9 p9 VSS p8 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp10 p10 VSS p9 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp11 p11 VSS p10 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp12 p12 VSS p11 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp13 p13 VSS p12 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp14 p14 VSS p13 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp15 p15 VSS p14 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
-xp16 BOT VSS p15 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u $ X1's L, 0.15 um so that 16 units carry about 1 uA
+xp2 p2 VSS p1 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp3 p3 VSS p2 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp4 p4 VSS p3 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp5 p5 VSS p4 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp6 p6 VSS p5 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp7 p7 VSS p6 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp8 p8 VSS p7 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp9 p9 VSS p8 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp10 p10 VSS p9 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp11 p11 VSS p10 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp12 p12 VSS p11 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp13 p13 VSS p12 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp14 p14 VSS p13 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp15 p15 VSS p14 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
+xp16 BOT VSS p15 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=0.38u pd=0.38u
 .ends warvolt_pulse_replica
 
 .subckt warvolt_pulse_xor X A B VDDD VSS
