@@ -221,8 +221,8 @@ signoff/pending with its figure.
      - high
      - Fixed. The decode is custom (fewer device evaluations), the
        extracted switches are merged back into seven devices, and the
-       start-up run ends at 5.2 us. CI took 137 CPU-minutes and 1154 s on
-       8 cores, with no run over 15 CPU-minutes.
+       start-up run ends at 5.2 us. CI took 141 CPU-minutes and 1186 s on
+       8 cores, with no run over 613 s.
      - CPU time printed by .ci/run; per-bench times in the README.
    * - D10
      - A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW

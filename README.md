@@ -35,7 +35,7 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that runs the capability deck at reltol=1e-4. The seven switches and the loop amplifier are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and every other block from its schematic, which is what "extracted switches" means below. The drivers and the pulse generator are drawn as well, but their first layouts miss their timing, so only the driver core's own configuration simulates them extracted (last row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that shares the layout scripts' helpers. The seven switches and the loop amplifier are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and every other block from its schematic, which is what "extracted switches" means below. The drivers and the pulse generator are drawn as well, but their first layouts miss their timing, so only the driver core's own configuration simulates them extracted (last row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -89,23 +89,24 @@ The pictures are drawn by `make picture` from the built GDS files.
 
 ### Simulation time
 
-In the CI run above, `make test` took 982 s of wall time on 8 cores and 7237 s of CPU (121 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
+In the CI run above, `make test` took 1186 s of wall time on 8 cores and 8454 s of CPU (141 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
 
 | Bench | Runs | Time of one run (s) |
 |---|---|---|
-| regulation | 9 (3 loads at 3 corners) | 203 to 627; 20 uW at ff_hot is the longest |
-| drive | 3 | 322 to 384 |
-| startup | 3 | 249 to 382 |
-| capability | 3 | 181 to 203 |
-| noload | 1 | 149 |
-| drive_core | 3 | 73 to 87 |
-| comp_offset | 12 mismatch samples | 65 to 77 each |
-| comparator | 3 | 62 to 64 |
-| bias_start | 3 | 49 to 57 |
-| guard_trip | 20 mismatch samples | 8 to 9 each |
-| pulse, vmax_leakage, cdec_cv, bias_loop | 3 each | under 60 |
+| regulation | 9 (3 loads at 3 corners) | 199 to 613; 20 uW at ff_hot is the longest |
+| capability | 3 | 325 to 416 |
+| drive | 3 | 321 to 404 |
+| startup | 3 | 249 to 406 |
+| noload | 1 | 139 |
+| drive_core | 3 | 110 to 127 |
+| comp_offset | 12 mismatch samples | 67 to 84 each |
+| comparator | 3 | 59 to 61 |
+| bias_start | 3 | 49 to 60 |
+| core_edges | 20 mismatch samples | 19 to 21 each |
+| guard_trip | 20 mismatch samples | 9 to 13 each |
+| pulse, vmax_leakage, cdec_cv, bias_loop | 3 each | under 40 |
 
-No run comes near the 15 CPU-minute limit. The guard detectors have 20 mismatch samples, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch budget is 25 CPU-minutes.
+No run comes near the 15 CPU-minute limit. The guard detectors and the core edges have 20 mismatch samples each, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch rows together stay near 25 CPU-minutes.
 
 ## Using it
 
