@@ -77,7 +77,7 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
      - Rows slot_margin (drive bench: 1.44 / 1.32 / 1.70 at tt / ss_cold
        / ff_hot in CI), edge_time (pulse bench) and slot_margin_mismatch
        (core_edges bench, missed, see signoff/pending); the crossings are
-       recorded in doc/crossings.md.
+       recorded in the document "Crossings" (make crossings).
    * - R8
      - Nine regulation runs of 12 CPU minutes do not fit the 30 minute CI
        aim, and a window not aligned to packets is off by about 6%.
