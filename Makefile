@@ -40,39 +40,31 @@ PULSE_NETLIST := $(BUILD)/layout/warvolt_pulse.spice
 
 extracted: $(SWITCHES_NETLIST) $(PULSE_NETLIST)
 
-# signoff extract reads the configuration, which names this file as the
-# switches' netlist, so it runs on a copy without that line.
-$(SWITCHES_NETLIST): $(SWITCHES) scripts/merge_fingers.tcl spice/warvolt_switches.spice
-	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract.toml
-	signoff extract $(BUILD)/layout/warvolt_core_extract.toml warvolt_switches
+# signoff extract reads the configuration, which names the extracted
+# netlists below, so it runs on a copy without those lines.
+EXTRACT_CONFIG := $(BUILD)/layout/warvolt_core_extract.toml
+
+$(EXTRACT_CONFIG): signoff/warvolt_core.toml
+	mkdir -p $(dir $@)
+	grep -v '^extracted = ' $< >$@
+
+$(SWITCHES_NETLIST): $(SWITCHES) $(EXTRACT_CONFIG) scripts/merge_fingers.tcl spice/warvolt_switches.spice
+	signoff extract $(EXTRACT_CONFIG) warvolt_switches
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_switches.spice $@ spice/warvolt_switches.spice
 
 # The pulse generator's fingers merged the same way, so that the bias benches
 # can probe xmref and xncd by name
-$(PULSE_NETLIST): $(PULSE) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
-	grep -v '^extracted = ' signoff/warvolt_core.toml >$(BUILD)/layout/warvolt_core_extract_pulse.toml
-	signoff extract $(BUILD)/layout/warvolt_core_extract_pulse.toml warvolt_pulse
+$(PULSE_NETLIST): $(PULSE) $(EXTRACT_CONFIG) scripts/merge_fingers.tcl spice/warvolt_pulse.spice
+	signoff extract $(EXTRACT_CONFIG) warvolt_pulse
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/warvolt_pulse.spice $@ spice/warvolt_pulse.spice partial
 
-$(SWITCHES): layout/warvolt_switches.tcl layout/drawing.tcl
+# Each drawn cell from its own script
+$(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(DRIVER): layout/warvolt_driver.tcl spice/warvolt_driver.spice layout/drawing.tcl
-	rm -f $@
-	$(MAGIC) $< </dev/null
-	test -s $@
-
-$(BIAS_AMP): layout/warvolt_bias_amp.tcl layout/drawing.tcl
-	rm -f $@
-	$(MAGIC) $< </dev/null
-	test -s $@
-
-$(PULSE): layout/warvolt_pulse.tcl layout/drawing.tcl
-	rm -f $@
-	$(MAGIC) $< </dev/null
-	test -s $@
+$(DRIVER): spice/warvolt_driver.spice
 
 $(MIM_UNIT): layout/warvolt_mim_unit.tcl
 	rm -rf $(dir $@)
