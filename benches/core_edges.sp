@@ -54,28 +54,16 @@ save v(ph) v(slot1) v(slot2) v(n1) v(p1)
 tran 1n 1.75u
 
 * FIFTH WHOLE PHASE CYCLE
-* Falling edge: X1 joins N1 (at VDDD) and P1 (at 0 V) in slot 1, and the
-* exchange ends once they are within 10% of VDDD. Rising edge: X1 joins N1,
-* low after X2, and P1 (at VDDD) in slot 2.
-meas tran t_fall when v(ph)=0.5*vddd_v fall=1 td=1.68u
-meas tran t_s1_on when v(slot1)=0.5*vddd_v rise=1 td=$&t_fall
-meas tran t_s1_off when v(slot1)=0.5*vddd_v fall=1 td=$&t_s1_on
-meas tran t_s2f_off when v(slot2)=0.5*vddd_v fall=1 td=$&t_s1_off
-let n1_over_p1 = v(n1) - v(p1)
-let gap = 0.1*vddd_v
-meas tran t_joined_fall when n1_over_p1=$&gap fall=1 td=$&t_s1_on
-meas tran t_rise when v(ph)=0.5*vddd_v rise=1 td=1.66u
-meas tran t_s2_on when v(slot2)=0.5*vddd_v rise=1 td=$&t_rise
-meas tran t_s2_off when v(slot2)=0.5*vddd_v fall=1 td=$&t_s2_on
-let p1_over_n1 = v(p1) - v(n1)
-meas tran t_joined_rise when p1_over_n1=$&gap fall=1 td=$&t_s2_on
+let edge_from = 1.68e-6
+let edge_ph = v(ph)
+let edge_slot1 = v(slot1)
+let edge_slot2 = v(slot2)
+let edge_n1 = v(n1)
+let edge_p1 = v(p1)
+.include benches/x1_exchange.inc
 
 * The worse edge is the figure
-let ratio_fall = (t_s1_off - t_s1_on)/(t_joined_fall - t_s1_on)
-let ratio_rise = (t_s2_off - t_s2_on)/(t_joined_rise - t_s2_on)
 let slot_exchange_ratio = min(ratio_fall, ratio_rise)
-let edge_fall_ns = (t_s2f_off - t_fall)*1e9
-let edge_rise_ns = (t_s2_off - t_rise)*1e9
 let edge_ns = max(edge_fall_ns, edge_rise_ns)
 print ratio_fall ratio_rise slot_exchange_ratio edge_fall_ns edge_rise_ns edge_ns
 .endc

@@ -44,7 +44,7 @@ cload vout 0 2n
 
 .control
 set num_threads=1
-save v(vddd) i(vvddd) v(xdut.ph) v(xdut.slot1) v(xdut.n1) v(xdut.p1)
+save v(vddd) i(vvddd) v(xdut.ph) v(xdut.slot1) v(xdut.slot2) v(xdut.n1) v(xdut.p1)
 tran 1n 3.85u
 let p_ddd = -v(vddd)*i(vvddd)
 meas tran e_classic integ p_ddd from=2.8u to=3.2u
@@ -53,16 +53,15 @@ let e_classic_pj = (e_classic/10 + e_logic)*1e12
 let e_exchange_pj = (e_exchange/10 + e_logic)*1e12
 let saving_pct = 100*(1 - e_exchange_pj/e_classic_pj)
 
-* X1 EXCHANGE AGAINST ITS SLOT
-* On the falling edge X1 joins N1 (at VDDD) and P1 (at 0 V); the exchange
-* time runs from slot 1 rising until the two are within 10% of VDDD.
-meas tran t_fall when v(xdut.ph)=0.6 fall=1 td=3.6u
-meas tran t_slot_on when v(xdut.slot1)=0.6 rise=1 td=$&t_fall
-meas tran t_slot_off when v(xdut.slot1)=0.6 fall=1 td=$&t_slot_on
-let gap = 0.1*vddd_v
-let n1_over_p1 = v(xdut.n1) - v(xdut.p1)
-meas tran t_joined when n1_over_p1=$&gap fall=1 td=$&t_slot_on
-let slot_exchange_ratio = (t_slot_off - t_slot_on)/(t_joined - t_slot_on)
-print e_classic_pj e_exchange_pj saving_pct slot_exchange_ratio
+* X1 EXCHANGE AGAINST ITS SLOTS, LAST FALLING AND RISING EDGES
+let edge_from = 3.6e-6
+let edge_ph = v(xdut.ph)
+let edge_slot1 = v(xdut.slot1)
+let edge_slot2 = v(xdut.slot2)
+let edge_n1 = v(xdut.n1)
+let edge_p1 = v(xdut.p1)
+.include benches/x1_exchange.inc
+let slot_exchange_ratio = min(ratio_fall, ratio_rise)
+print e_classic_pj e_exchange_pj saving_pct slot_exchange_ratio ratio_fall ratio_rise
 .endc
 .end

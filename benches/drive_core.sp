@@ -65,25 +65,16 @@ let e_classic_pj = e_classic/10*1e12
 let e_exchange_pj = e_exchange/10*1e12
 let saving_pct = 100*(1 - e_exchange/e_classic)
 
-* X1 EXCHANGE AGAINST ITS SLOTS, LAST FALLING AND RISING EDGES
-* Falling edge: X1 joins N1 (at VDDD) and P1 (at 0 V) in slot 1, and the
-* exchange ends once they are within 10% of VDDD. Rising edge: X1 joins N1,
-* low after X2, and P1 (at VDDD) in slot 2.
-meas tran t_fall when v(ph)=0.5*vddd_v fall=1 td=3.06u
-meas tran t_s1_on when v(slot1)=0.5*vddd_v rise=1 td=$&t_fall
-meas tran t_s1_off when v(slot1)=0.5*vddd_v fall=1 td=$&t_s1_on
-let n1_over_p1 = v(n1) - v(p1)
-let gap = 0.1*vddd_v
-meas tran t_joined_fall when n1_over_p1=$&gap fall=1 td=$&t_s1_on
-meas tran t_rise when v(ph)=0.5*vddd_v rise=1 td=3.04u
-meas tran t_s2_on when v(slot2)=0.5*vddd_v rise=1 td=$&t_rise
-meas tran t_s2_off when v(slot2)=0.5*vddd_v fall=1 td=$&t_s2_on
-let p1_over_n1 = v(p1) - v(n1)
-meas tran t_joined_rise when p1_over_n1=$&gap fall=1 td=$&t_s2_on
-let slot_exchange_ratio = (t_s1_off - t_s1_on)/(t_joined_fall - t_s1_on)
-let slot_exchange_ratio_rise = (t_s2_off - t_s2_on)/(t_joined_rise - t_s2_on)
-let x1_exchange_fall_ns = (t_joined_fall - t_s1_on)*1e9
-let x1_exchange_rise_ns = (t_joined_rise - t_s2_on)*1e9
+* LAST FALLING AND RISING EDGES
+let edge_from = 3.06e-6
+let edge_ph = v(ph)
+let edge_slot1 = v(slot1)
+let edge_slot2 = v(slot2)
+let edge_n1 = v(n1)
+let edge_p1 = v(p1)
+.include benches/x1_exchange.inc
+let slot_exchange_ratio = ratio_fall
+let slot_exchange_ratio_rise = ratio_rise
 print e_classic_pj e_exchange_pj saving_pct slot_exchange_ratio slot_exchange_ratio_rise x1_exchange_fall_ns x1_exchange_rise_ns
 .endc
 .end
