@@ -186,9 +186,9 @@ set rows {
         VDDD xen_bp/xen_bn xex_bp2/xex_bn2 xex_bp1/xex_bn1 xexp/xexn
         xn1dbp2/xn1dbn2 xn1dbp4/xn1dbn4 xn1dbp3/xn1dbn3 xn1dbp1/xn1dbn1 xn1dp/xn1dn
         xn2sup1/xn2sun1 xn2sup2/xn2sun2 xn2sup3/xn2sun3 xph_np/xph_nn
+        xx2bp1/xx2bn1 xx2bp2/xx2bn2 xx2bp3/xx2bn3 xx2bp4/xx2bn4 xx2dp/xx2dn
         xn1up1/xn1un1 xn1up2/xn1un2 xn1up3/xn1un3 xp1dp/xp1dn
         xidlep1/xidlen1 xidlep2/xidlen2 xr1bp1/xr1bn1 xr1bp2/xr1bn2 xr1bp3/xr1bn3
-        xx2bp1/xx2bn1 xx2bp2/xx2bn2 xx2bp3/xx2bn3 xx2bp4/xx2bn4 xx2dp/xx2dn
     }
     latch {
         VMAX xls1pa/xls1na xls1pb/xls1nb xls1op/xls1on
@@ -236,25 +236,25 @@ set tracks {
     CS_EN      decode    0
     n1_pd_b_3  decode    0
     n1_pd      decode    0
-    SLOT1      decode    0
-    en_b       decode    1
-    x2_arm     decode    1
-    DRV_EN     decode    2
-    SLOT2      decode    2
-    p1_pd      decode    3
-    x2_on_b    decode    3
-    ex_b       decode    4
-    n2s_pu_b   decode    4
-    PHD        decode    4
-    ex         decode    5
-    ph_n       decode    6
-    idle       decode    7
-    x2_on_b_1  decode    7
-    n1_pd_b    decode    8
-    x2_on      decode    8
-    n1_pu_b    decode    9
-    n1_pd_b_1  decode    10
-    r1_b       decode    10
+    SLOT2      decode    0
+    p1_pd      decode    1
+    SLOT1      decode    1
+    ph_n       decode    2
+    idle       decode    3
+    en_b       decode    4
+    x2_arm     decode    4
+    n1_pu_b    decode    4
+    ex_b       decode    5
+    n2s_pu_b   decode    5
+    PHD        decode    5
+    n1_pd_b    decode    6
+    x2_on      decode    6
+    x2_on_b    decode    7
+    n1_pd_b_1  decode    8
+    r1_b       decode    8
+    DRV_EN     decode    9
+    ex         decode    10
+    x2_on_b_1  decode    11
     p1_pu_b    latch     0
     x1         latch     0
     x1_b_2     latch     0
@@ -268,26 +268,26 @@ set tracks {
     ls1_b      latch     4
     x1p_b      latch     4
     SLOT1      latch     4
-    h_b_1      latch     4
     ls1_a      latch     5
-    ls2_a      latch     5
-    ex_b       latch     5
-    ls2_b      latch     6
-    ph_n       latch     6
-    SLOT2      latch     6
-    n2s_pd     latch     7
-    PHD        latch     8
-    DRV_EN     latch     9
-    x1_b_1     latch     10
+    ls2_b      latch     5
+    ph_n       latch     5
+    SLOT2      latch     5
+    ls2_a      latch     6
+    n2s_pd     latch     6
+    h_b_1      latch     6
+    PHD        latch     7
+    x1_b_1     latch     8
+    DRV_EN     latch     8
+    ex_b       latch     9
     sel_t      selector  0
-    VDDD       selector  1
-    VIN        selector  2
-    sel_lo     selector  3
-    sel_o      selector  4
-    sel_n      selector  4
-    sel_g2     selector  4
-    sel_d      selector  5
-    sel_g1     selector  5
+    VIN        selector  1
+    sel_lo     selector  2
+    sel_o      selector  3
+    sel_n      selector  3
+    VDDD       selector  4
+    sel_d      selector  6
+    sel_g1     selector  6
+    sel_g2     selector  7
     VSS        reservoir 0
     VSS        reservoir_top 0
 }
@@ -302,17 +302,17 @@ set risers {
     x1p_b      xx1_p     0.5
     n2s_pd     xn2s_pd   0
     n1_pu_b    xn1_pu    -0.25
-    n1_pd      xn1_pd    0.25
+    n1_pd      xn1_pd    0.35
     n2s_pu_b   xn2sup3   0
     x2_arm     xdn2n1    0
     r1_b       xdn2p1    0
     x2_on      xx2       0.5
     ph_n       xph_np    0
-    PHD        xp1dn     0
+    PHD        xn1up2    0
     SLOT1      xidlep1   0
     SLOT2      xidlep2   0
-    DRV_EN     xph_np    0.5
-    ex         xx1bp5    0
+    DRV_EN     xn1up1    0
+    ex         xx2bp2    0
     ex_b       xn1dbp3   0
 }
 
@@ -327,7 +327,7 @@ set inputs {
 set ports {VDDD VMAX VSS VIN PHD SLOT1 SLOT2 DRV_EN CS_EN P1 N1 N2S N2C}
 
 # Pitches and clearances (um)
-set track_pitch 0.44
+set track_pitch 0.62
 set pad_gap 0.45
 set joined_gap 0.21
 set well_break 2.8
