@@ -64,8 +64,6 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(DRIVER): spice/warvolt_driver.spice
-
 $(MIM_UNIT): layout/warvolt_mim_unit.tcl
 	rm -rf $(dir $@)
 	$(MAGIC) $< </dev/null
