@@ -143,28 +143,28 @@ set devices {
     xx2dp       p 1.5  0.13 1  VDDD      x2_on_b   x2_on     VDDD
     xx2dn       n 0.5  0.13 1  VSS       x2_on_b   x2_on     VSS
 
-    xdn2p2      p 1    0.13 1  x2_arm    N2C       xdn2_1    VDDD
+    xdn2p2      p 1    0.13 1  xdn2_1    N2C       x2_arm    VDDD
     xdn2n1      n 4    0.13 2  VSS       N2C       x2_arm    VSS
-    xdn2p1      p 1    0.13 1  xdn2_1    r1_b      VDDD      VDDD
-    xdn2n2      n 0.3  0.13 1  VSS       r1_b      x2_arm    VSS
-    xdn1p2      p 0.15 0.5  1  n2c_arm   N1        xdn1_1    VDDD
+    xdn2p1      p 1    0.13 1  VDDD      r1_b      xdn2_1    VDDD
+    xdn2n2      n 0.3  0.13 1  x2_arm    r1_b      VSS       VSS
+    xdn1p2      p 0.15 0.5  1  xdn1_1    N1        n2c_arm   VDDD
     xdn1n1      n 8    0.13 4  VSS       N1        n2c_arm   VSS
-    xdn1p1      p 0.45 0.13 1  xdn1_1    n2s_pu_b  VDDD      VDDD
-    xdn1n2      n 0.3  0.13 1  VSS       n2s_pu_b  n2c_arm   VSS
-    xdn1n3      n 0.45 0.13 1  n2c_arm   PHD       VSS       VSS
-    xn2cup1     p 1    0.13 1  VDDD      n2c_arm   n2c_pu_b  VDDD
-    xn2cun1     n 1    0.13 1  n2c_pu_b  n2c_arm   xn2cu_1   VSS
-    xn2cup2     p 1    0.13 1  n2c_pu_b  ph_n      VDDD      VDDD
-    xn2cun2     n 1    0.13 1  xn2cu_1   ph_n      VSS       VSS
+    xdn1p1      p 0.45 0.13 1  VDDD      n2s_pu_b  xdn1_1    VDDD
+    xdn1n2      n 0.3  0.13 1  n2c_arm   n2s_pu_b  VSS       VSS
+    xdn1n3      n 0.45 0.13 1  VSS       PHD       n2c_arm   VSS
+    xn2cup1     p 1    0.13 1  n2c_pu_b  n2c_arm   VDDD      VDDD
+    xn2cun1     n 1    0.13 1  xn2cu_1   n2c_arm   n2c_pu_b  VSS
+    xn2cup2     p 1    0.13 1  VDDD      ph_n      n2c_pu_b  VDDD
+    xn2cun2     n 1    0.13 1  VSS       ph_n      xn2cu_1   VSS
 
     xp1_pu      p 6    0.13 2  VMAX      p1_pu_b   P1        VMAX
     xp1_pd      n 3    0.13 2  VSS       p1_pd     P1        VSS
     xn1_pu      p 4    0.13 2  VDDD      n1_pu_b   N1        VDDD
-    xn1_pd      n 2    0.13 1  N1        n1_pd     VSS       VSS
+    xn1_pd      n 2    0.13 1  VSS       n1_pd     N1        VSS
     xn2s_pu     p 3    0.13 2  VDDD      n2s_pu_b  N2S       VDDD
-    xn2s_pd     n 1.5  0.13 1  VSS       n2s_pd    N2S       VSS
+    xn2s_pd     n 1.5  0.13 1  N2S       n2s_pd    VSS       VSS
     xn2c_pu     p 3    0.13 2  VDDD      n2c_pu_b  N2C       VDDD
-    xn2c_pd     n 2    0.13 1  N2C       n2s_pu_b  VSS       VSS
+    xn2c_pd     n 2    0.13 1  VSS       n2s_pu_b  N2C       VSS
     xn2c_pf     n 8    0.13 2  VSS       PHD       N2C       VSS
     xx1_p       p 10   0.3  4  P1        x1p_b     N1        VMAX
     xx2         n 8    0.13 4  N2S       x2_on     N1        VSS
@@ -177,26 +177,26 @@ set devices {
 # a new n-well for the PMOS that follow.
 set rows {
     finals {
-        VMAX xp1_pu/xp1_pd xx1_p/-
-        VDDD xn2c_pu/xn2c_pd -/xn2c_pf xdn2p2/xdn2n1 xdn2p1/xdn2n2
-        xn2s_pu/xn2s_pd -/xx2 xn1_pu/xn1_pd
-        xdn1p2/xdn1n1 xdn1p1/xdn1n2 -/xdn1n3 xn2cup1/xn2cun1 xn2cup2/xn2cun2
+        VDDD xn2cup2/xn2cun2 xn2cup1/xn2cun1 -/xdn1n3 xdn1p1/xdn1n2 xdn1p2/xdn1n1
+        xn1_pu/xn1_pd -/xx2 xn2s_pu/xn2s_pd xdn2p1/xdn2n2 xdn2p2/xdn2n1 -/xn2c_pf xn2c_pu/xn2c_pd
+        VMAX xx1_p/- xp1_pu/xp1_pd
     }
     decode {
         VDDD xen_bp/xen_bn xex_bp2/xex_bn2 xex_bp1/xex_bn1 xexp/xexn
         xn1dbp2/xn1dbn2 xn1dbp4/xn1dbn4 xn1dbp3/xn1dbn3 xn1dbp1/xn1dbn1 xn1dp/xn1dn
+        xn1up1/xn1un1 xn1up2/xn1un2 xn1up3/xn1un3 xp1dp/xp1dn
         xn2sup1/xn2sun1 xn2sup2/xn2sun2 xn2sup3/xn2sun3 xph_np/xph_nn
         xx2bp1/xx2bn1 xx2bp2/xx2bn2 xx2bp3/xx2bn3 xx2bp4/xx2bn4 xx2dp/xx2dn
-        xn1up1/xn1un1 xn1up2/xn1un2 xn1up3/xn1un3 xp1dp/xp1dn
         xidlep1/xidlen1 xidlep2/xidlen2 xr1bp1/xr1bn1 xr1bp2/xr1bn2 xr1bp3/xr1bn3
     }
     latch {
+        VDDD xn2sdp2/xn2sdn2 xn2sdp1/xn2sdn1 xgate_bp1/xgate_bn1 xgate_bp2/xgate_bn2 xgatep/xgaten
+        xhbp3/xhbn3 xhbp1/xhbn2 xhkp2/xhbn1 xhbp2/xhkn1 xhkp1/xhkn2 xhp/xhn
         VMAX xls1pa/xls1na xls1pb/xls1nb xls1op/xls1on
-        xls2pa/xls2na xls2pb/xls2nb xls2op/xls2on
-        VDDD xx1ip/xx1in xx1bp2/xx1bn3 xx1bp1/xx1bn2 xx1bp3/xx1bn4 xx1bp4/xx1bn5
-        xx1bp5/xx1bn1 xhp/xhn xn2sdp1/xn2sdn1 xn2sdp2/xn2sdn2
-        xhkp1/xhkn2 xhbp2/xhkn1 xhkp2/xhbn1 xhbp1/xhbn2 xhbp3/xhbn3
-        xgatep/xgaten xgate_bp1/xgate_bn1 xgate_bp2/xgate_bn2
+    }
+    exchange {
+        VDDD xx1bp2/xx1bn3 xx1bp1/xx1bn2 xx1bp3/xx1bn4 xx1bp4/xx1bn5 xx1bp5/xx1bn1 xx1ip/xx1in
+        VMAX xls2pa/xls2na xls2pb/xls2nb xls2op/xls2on
     }
     selector {
         VMAX xsel_ld/xsel_a xsel_lo/xsel_b xsel_cs/- xsel_i1p/xsel_i1n
@@ -210,75 +210,86 @@ set rows {
     }
 }
 
+# Where each row starts: room left of the N1 detector for its devices to
+# grow, and the level shifters' rows flush right, next to the slot inputs
+# and the VMAX spine, end where the decode row ends
+set starts {finals 3.0 latch decode exchange decode}
+
 # TRACKS
 # One Metal3 track per net and row, numbered up from the NMOS side of the
 # channel. Nets on one track must not overlap.
 #   net row track
 set tracks {
-    p1_pd      finals    0
-    x1p_b      finals    0
+    ph_n       finals    0
     PHD        finals    0
-    P1         finals    1
-    x2_arm     finals    1
-    n2s_pd     finals    1
-    x2_on      finals    1
+    P1         finals    0
     n1_pd      finals    1
-    n2c_arm    finals    1
-    p1_pu_b    finals    2
-    N2C        finals    2
-    r1_b       finals    2
-    N2S        finals    2
-    N1         finals    3
-    ph_n       finals    4
+    x2_on      finals    1
+    p1_pd      finals    1
+    n2c_arm    finals    2
+    n2s_pd     finals    2
+    x2_arm     finals    2
+    x1p_b      finals    2
+    n1_pu_b    finals    3
+    N2S        finals    3
+    r1_b       finals    3
+    N2C        finals    3
+    p1_pu_b    finals    3
+    N1         finals    4
     n2s_pu_b   finals    5
-    n1_pu_b    finals    6
     n2c_pu_b   finals    7
     CS_EN      decode    0
     n1_pd_b_3  decode    0
     n1_pd      decode    0
-    SLOT2      decode    0
-    p1_pd      decode    1
-    SLOT1      decode    1
-    ph_n       decode    2
-    idle       decode    3
-    en_b       decode    4
+    PHD        decode    0
+    ph_n       decode    1
+    idle       decode    2
+    en_b       decode    3
+    x2_on      decode    3
+    ex_b       decode    4
+    p1_pd      decode    4
     x2_arm     decode    4
-    n1_pu_b    decode    4
-    ex_b       decode    5
-    n2s_pu_b   decode    5
-    PHD        decode    5
-    n1_pd_b    decode    6
-    x2_on      decode    6
-    x2_on_b    decode    7
-    n1_pd_b_1  decode    8
-    r1_b       decode    8
-    DRV_EN     decode    9
-    ex         decode    10
-    x2_on_b_1  decode    11
+    SLOT2      decode    4
+    n1_pd_b    decode    5
+    n1_pu_b    decode    5
+    SLOT1      decode    5
+    n2s_pu_b   decode    6
+    x2_on_b    decode    6
+    DRV_EN     decode    7
+    r1_b       decode    7
+    ex         decode    8
+    n1_pd_b_1  decode    9
+    x2_on_b_1  decode    9
+    xn2sd_1    latch     0
+    h_b_3      latch     0
+    h_b_5      latch     0
     p1_pu_b    latch     0
-    x1         latch     0
-    x1_b_2     latch     0
-    gate_b     latch     0
+    ex_b       latch     1
+    h_b_2      latch     1
     h          latch     1
-    gate       latch     1
-    x1_b       latch     2
-    ex         latch     2
-    h_b_4      latch     2
-    h_b        latch     3
-    ls1_b      latch     4
-    x1p_b      latch     4
-    SLOT1      latch     4
-    ls1_a      latch     5
-    ls2_b      latch     5
-    ph_n       latch     5
-    SLOT2      latch     5
-    ls2_a      latch     6
-    n2s_pd     latch     6
-    h_b_1      latch     6
-    PHD        latch     7
-    x1_b_1     latch     8
-    DRV_EN     latch     8
-    ex_b       latch     9
+    h_b        latch     2
+    SLOT2      latch     3
+    ls1_b      latch     3
+    n2s_pd     latch     4
+    gate_b     latch     4
+    ls1_a      latch     4
+    gate       latch     5
+    DRV_EN     latch     6
+    PHD        latch     6
+    h_b_4      latch     6
+    h_b_1      latch     7
+    SLOT1      exchange  0
+    x1_b_2     exchange  0
+    x1         exchange  0
+    x1_b       exchange  1
+    PHD        exchange  2
+    SLOT2      exchange  2
+    ex         exchange  2
+    x1p_b      exchange  2
+    ph_n       exchange  3
+    ls2_b      exchange  3
+    x1_b_1     exchange  4
+    ls2_a      exchange  4
     sel_t      selector  0
     VIN        selector  1
     sel_lo     selector  2
@@ -293,27 +304,28 @@ set tracks {
 }
 
 # RISERS
-# Metal4 verticals that join a net's tracks in several rows, placed at the
-# named device's column with an offset in um
-#   net device offset
+# Metal4 verticals that join a net's tracks in the rows listed, placed at
+# the named device's column with an offset in um
+#   net device offset rows
 set risers {
-    p1_pu_b    xp1_pu    -0.3
-    p1_pd      xp1_pd    0.3
-    x1p_b      xx1_p     0.5
-    n2s_pd     xn2s_pd   0
-    n1_pu_b    xn1_pu    -0.25
-    n1_pd      xn1_pd    0.35
-    n2s_pu_b   xn2sup3   0
-    x2_arm     xdn2n1    0
-    r1_b       xdn2p1    0
-    x2_on      xx2       0.5
-    ph_n       xph_np    0
-    PHD        xn1up2    0
-    SLOT1      xidlep1   0
-    SLOT2      xidlep2   0
-    DRV_EN     xn1up1    0
-    ex         xx2bp2    0
-    ex_b       xn1dbp3   0
+    p1_pu_b    xp1_pu    0.00  {finals latch}
+    x1p_b      xx1_p     0.31  {finals exchange}
+    p1_pd      xp1dn     0.26  {finals decode}
+    n1_pu_b    xn1_pu    0.00  {finals decode}
+    n1_pd      xn1dn     -0.05 {finals decode}
+    n2s_pu_b   xn2sun1   -0.26 {finals decode}
+    ph_n       xn1dbn2   0.00  {finals decode}
+    ph_n       xx1bn2    0.00  {decode exchange}
+    PHD        xhbn2     0.00  {finals decode latch exchange}
+    SLOT1      xx1bn3    -0.31 {decode exchange}
+    SLOT2      xx1bn5    0.00  {decode latch exchange}
+    x2_arm     xdn2n1    0.25  {finals decode}
+    r1_b       xdn2n2    0.62  {finals decode}
+    x2_on      xx2       0.31  {finals decode}
+    n2s_pd     xn2s_pd   -0.78 {finals latch}
+    DRV_EN     xn2sdn2   0.00  {decode latch}
+    ex         xx1bn1    0.00  {decode exchange}
+    ex_b       xn1dbn3   0.00  {decode latch}
 }
 
 # Slot inputs enter at the right edge on their decode tracks
@@ -571,6 +583,29 @@ dict for {row columns} $order {
     set width($row) [expr {max($end(0) eq "" ? 0 : $end(0), $end(1) eq "" ? 0 : $end(1))}]
 }
 
+# A row starts at its offset, or ends where the named row ends
+dict for {row columns} $order {
+    set shift 0.0
+    if {[dict exists $starts $row]} {
+        set start [dict get $starts $row]
+        if {[string is double $start]} {
+            set shift $start
+        } else {
+            set shift [expr {$width($start) - $width($row)}]
+        }
+    }
+    set shift [expr {round($shift * 100.0) / 100.0}]
+    foreach column $columns {
+        lassign $column kind p n
+        if {$kind eq "well"} continue
+        foreach inst [list $p $n] {
+            if {$inst ne "-"} {dict set device $inst x [expr {[dict get $device $inst x] + $shift}]}
+        }
+    }
+    set origin($row) $shift
+    set width($row) [expr {$width($row) + $shift}]
+}
+
 # ROW HEIGHTS
 # NMOS stand on their p-tap strip and PMOS hang from their n-tap strip. The
 # tracks fill the channel between the NMOS gate contacts and the PMOS ones.
@@ -746,15 +781,17 @@ foreach bridge $bridges {
 }
 
 # EDGES
-# The supplies run on Metal5 spines over the rows' ends, VMAX on the left and
-# VSS and VDDD right of the logic rows, with a via stack on every rail.
-set right_edge [expr {max($width(finals) + 3.0, $width(decode), $width(latch))}]
-set spine_x [dict create VMAX -1.5 VSS [expr {$right_edge + 2.8}] VDDD [expr {$right_edge + 4.3}]]
+# The supplies run on Metal5 spines past the rows' ends, VSS and VDDD on the
+# left and VMAX on the right, with a via stack on every rail.
+set right_edge 0.0
+foreach row {finals decode latch exchange} {set right_edge [expr {max($right_edge, $width($row))}]}
+set spine_x [dict create VSS -1.5 VDDD -2.8 VMAX [expr {$right_edge + 1.5}]]
 set spine_width 1.0
 
 # RISERS
-foreach {net anchor offset} $risers {
-    dict set riser $net [snap [expr {[dict get $device $anchor x] + $offset}]]
+set riser {}
+foreach {net anchor offset reach} $risers {
+    lappend riser [list $net [snap [expr {[dict get $device $anchor x] + $offset}]] $reach]
 }
 
 # A via stack from the given metal up to a Metal5 spine
@@ -769,6 +806,8 @@ proc stack {net from y} {
     dict lappend ::spine_ys $net $y
 }
 
+set riser_ys {}
+
 # TRACKS
 # Every tap, drop, riser and spine of a net in a row lands on its track
 set spans {}
@@ -777,7 +816,10 @@ foreach tap $taps {
     dict lappend spans "$row $net" $tx
 }
 foreach {net row track} $tracks {
-    if {[dict exists $riser $net]} {dict lappend spans "$row $net" [dict get $riser $net]}
+    foreach item $riser {
+        lassign $item rnet rx reach
+        if {$rnet eq $net && $row in $reach} {dict lappend spans "$row $net" $rx}
+    }
     if {[dict exists $spine_x $net]} {dict lappend spans "$row $net" [dict get $spine_x $net]}
 }
 foreach {net row} $inputs {
@@ -793,13 +835,19 @@ dict for {key xs} $spans {
     if {[dict exists $spine_x $net]} {
         stack $net 3 $ty
     }
-    if {[dict exists $riser $net]} {
-        via via3 [dict get $riser $net] $ty
-        dict lappend riser_ys $net $ty
+    set index 0
+    foreach item $riser {
+        lassign $item rnet rx reach
+        if {$rnet eq $net && $row in $reach} {
+            via via3 $rx $ty
+            dict lappend riser_ys $index $ty
+        }
+        incr index
     }
 }
 
 # Stubs from pads and bars, and drops on Metal4
+set landed {}
 foreach drop $drops {
     lassign $drop row net dx dy layer
     set ty [track_y $row $net]
@@ -810,7 +858,19 @@ foreach drop $drops {
     }
     paint_box $layer [expr {$dx - 0.1}] $y1 [expr {$dx + 0.1}] $y2
     if {$layer eq "m2"} {
-        via via2 $dx $ty
+        # Stubs of one net that meet their track from both sides within a
+        # pitch share one via, joined on Metal2 at the track
+        set shared ""
+        foreach landing [expr {[dict exists $landed "$row $net"] ? [dict get $landed "$row $net"] : {}}] {
+            if {abs($landing - $dx) < 0.41} {set shared $landing}
+        }
+        if {$shared eq ""} {
+            via via2 $dx $ty
+            dict lappend landed "$row $net" $dx
+        } else {
+            paint_box m2 [expr {min($dx, $shared) - 0.1}] [expr {$ty - 0.145}] \
+                [expr {max($dx, $shared) + 0.1}] [expr {$ty + 0.145}]
+        }
         lappend metal2 [list $row $net $dx $y1 $y2]
     } else {
         via via3 $dx $ty
@@ -819,9 +879,14 @@ foreach drop $drops {
 }
 
 # Risers
-dict for {net rx} $riser {
-    if {![dict exists $riser_ys $net]} {error "riser of $net meets no track"}
-    set ys [dict get $riser_ys $net]
+set index 0
+foreach item $riser {
+    lassign $item net rx reach
+    if {![dict exists $riser_ys $index] || [llength [dict get $riser_ys $index]] != [llength $reach]} {
+        error "riser of $net misses a track in $reach"
+    }
+    set ys [dict get $riser_ys $index]
+    incr index
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.145, $y1 + 0.8)}]
     paint_box m4 [expr {$rx - 0.1}] $y1 [expr {$rx + 0.1}] $y2
@@ -836,12 +901,13 @@ dict for {net rx} $riser {
 # run of PMOS on one well net. Rails reach their spines on Metal1.
 dict for {row columns} $order {
     dict with level $row {}
-    set x1 0.0
+    set x1 $origin($row)
     set x2 $width($row)
+    set sx [dict get $spine_x VSS]
     paint_box psd [expr {$x1 - 0.3}] [expr {$rail - 0.18}] [expr {$x2 + 0.3}] [expr {$rail + 0.18}]
     paint_box psc [expr {$x1 - 0.2}] [expr {$rail - 0.08}] [expr {$x2 + 0.2}] [expr {$rail + 0.08}]
-    paint_box m1 [expr {$x1 - 0.3}] [expr {$rail - 0.22}] \
-        [expr {max($x2 + 0.3, [dict get $spine_x VSS] + 0.4)}] [expr {$rail + 0.22}]
+    paint_box m1 [expr {min($x1 - 0.3, $sx - 0.4)}] [expr {$rail - 0.22}] \
+        [expr {max($x2 + 0.3, $sx + 0.4)}] [expr {$rail + 0.22}]
     stack VSS 1 $rail
 
     set segments {}
@@ -867,13 +933,9 @@ dict for {row columns} $order {
         paint_box nwell [expr {$sx1 - 0.4}] [expr {$sfoot - 0.31}] [expr {$sx2 + 0.4}] [expr {$supply + 0.42}]
         paint_box nsd [expr {$sx1 - 0.1}] [expr {$supply - 0.18}] [expr {$sx2 + 0.1}] [expr {$supply + 0.18}]
         paint_box nsc $sx1 [expr {$supply - 0.08}] $sx2 [expr {$supply + 0.08}]
-        if {$net eq "VMAX"} {
-            set rx1 [expr {[dict get $spine_x VMAX] - 0.35}]
-            set rx2 [expr {$sx2 + 0.1}]
-        } else {
-            set rx1 [expr {$sx1 - 0.1}]
-            set rx2 [expr {[dict get $spine_x $net] + 0.35}]
-        }
+        set sx [dict get $spine_x $net]
+        set rx1 [expr {min($sx1 - 0.1, $sx - 0.4)}]
+        set rx2 [expr {max($sx2 + 0.1, $sx + 0.4)}]
         paint_box m1 $rx1 [expr {$supply - 0.22}] $rx2 [expr {$supply + 0.22}]
         stack $net 1 $supply
     }
