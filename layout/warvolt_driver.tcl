@@ -42,8 +42,8 @@ set devices {
     xexp        p 0.45 0.13 1  VDDD      ex_b      ex        VDDD
     xexn        n 0.3  0.13 1  ex        ex_b      VSS       VSS
 
-    xph_np      p 2.4  0.13 1  VDDD      PHD       ph_n      VDDD
-    xph_nn      n 1.2  0.13 1  VSS       PHD       ph_n      VSS
+    xph_np      p 1.2  0.13 1  VDDD      PHD       ph_n      VDDD
+    xph_nn      n 0.6  0.13 1  VSS       PHD       ph_n      VSS
     xidlep1     p 0.6  0.13 1  VDDD      SLOT1     xidle_1   VDDD
     xidlen1     n 0.3  0.13 1  VSS       SLOT1     idle      VSS
     xidlep2     p 0.6  0.13 1  xidle_1   SLOT2     idle      VDDD
@@ -108,23 +108,23 @@ set devices {
     xls1on      n 0.6  0.13 1  VSS       ls1_a     p1_pu_b   VSS
 
     xx1bp2      p 0.45 0.13 1  VDDD      SLOT1     x1_b_1    VDDD
-    xx1bn3      n 0.8  0.13 1  x1_b      SLOT1     x1_b_3    VSS
+    xx1bn3      n 0.4  0.13 1  x1_b      SLOT1     x1_b_3    VSS
     xx1bp1      p 0.45 0.13 1  x1_b_1    ph_n      VDDD      VDDD
-    xx1bn2      n 0.8  0.13 1  x1_b_3    ph_n      x1_b_2    VSS
+    xx1bn2      n 0.4  0.13 1  x1_b_3    ph_n      x1_b_2    VSS
     xx1bp3      p 0.45 0.13 1  x1_b      PHD       x1_b_1    VDDD
-    xx1bn4      n 0.8  0.13 1  x1_b_2    PHD       x1_b_4    VSS
+    xx1bn4      n 0.4  0.13 1  x1_b_2    PHD       x1_b_4    VSS
     xx1bp4      p 0.45 0.13 1  x1_b_1    SLOT2     x1_b      VDDD
-    xx1bn5      n 0.8  0.13 1  x1_b_4    SLOT2     x1_b      VSS
+    xx1bn5      n 0.4  0.13 1  x1_b_4    SLOT2     x1_b      VSS
     xx1bp5      p 0.3  0.13 1  x1_b      ex        VDDD      VDDD
-    xx1bn1      n 0.8  0.13 1  x1_b_2    ex        VSS       VSS
-    xx1ip       p 0.9  0.13 1  VDDD      x1_b      x1        VDDD
+    xx1bn1      n 0.4  0.13 1  x1_b_2    ex        VSS       VSS
+    xx1ip       p 0.45 0.13 1  VDDD      x1_b      x1        VDDD
     xx1in       n 0.3  0.13 1  VSS       x1_b      x1        VSS
-    xls2pa      p 0.44 0.13 1  VMAX      ls2_b     ls2_a     VMAX
-    xls2na      n 0.8  0.13 1  VSS       x1        ls2_a     VSS
-    xls2pb      p 0.44 0.13 1  VMAX      ls2_a     ls2_b     VMAX
-    xls2nb      n 0.8  0.13 1  VSS       x1_b      ls2_b     VSS
+    xls2pa      p 0.22 0.13 1  VMAX      ls2_b     ls2_a     VMAX
+    xls2na      n 0.4  0.13 1  VSS       x1        ls2_a     VSS
+    xls2pb      p 0.22 0.13 1  VMAX      ls2_a     ls2_b     VMAX
+    xls2nb      n 0.4  0.13 1  VSS       x1_b      ls2_b     VSS
     xls2op      p 0.8  0.13 1  VMAX      ls2_b     x1p_b     VMAX
-    xls2on      n 2    0.13 1  VSS       ls2_b     x1p_b     VSS
+    xls2on      n 1    0.13 1  VSS       ls2_b     x1p_b     VSS
 
     xr1bp1      p 0.45 0.13 1  VDDD      ex        r1_b      VDDD
     xr1bn1      n 0.45 0.13 1  r1_b      ex        xr1b_1    VSS

@@ -48,8 +48,8 @@ xexn ex ex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 
 * PHASE AND SLOT DECODE
 * Minimum-size static gates. idle is high in idle 1 and idle 2.
-xph_np ph_n PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ doubled, as ph_n carries about 20 fF of drawn wire
-xph_nn ph_n PHD VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ doubled, as ph_n carries about 20 fF of drawn wire
+xph_np ph_n PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph_nn ph_n PHD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xidlep1 xidle_1 SLOT1 VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xidlep2 idle SLOT2 xidle_1 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xidlen1 idle SLOT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -130,19 +130,19 @@ xx1bp2 x1_b_1 SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p 
 xx1bp3 x1_b PHD x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp4 x1_b SLOT2 x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp5 x1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xx1bn1 x1_b_2 ex VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled, as x1_b falls through three in series onto its drawn wire
-xx1bn2 x1_b_3 ph_n x1_b_2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled, as x1_b falls through three in series onto its drawn wire
-xx1bn3 x1_b SLOT1 x1_b_3 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled, as x1_b falls through three in series onto its drawn wire
-xx1bn4 x1_b_4 PHD x1_b_2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled, as x1_b falls through three in series onto its drawn wire
-xx1bn5 x1_b SLOT2 x1_b_4 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled, as x1_b falls through three in series onto its drawn wire
-xx1ip x1 x1_b VDDD_EX VDDD_EX sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ doubled for the drawn x1 wire
+xx1bn1 x1_b_2 ex VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn2 x1_b_3 ph_n x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn3 x1_b SLOT1 x1_b_3 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn4 x1_b_4 PHD x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn5 x1_b SLOT2 x1_b_4 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1ip x1 x1_b VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1in x1 x1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xls2na ls2_a x1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled with the pair ratio kept, for the drawn wiring
-xls2nb ls2_b x1_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ doubled with the pair ratio kept, for the drawn wiring
-xls2pa ls2_a ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u $ doubled with the pair ratio kept, for the drawn wiring
-xls2pb ls2_b ls2_a VMAX_EX VMAX_EX sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u $ doubled with the pair ratio kept, for the drawn wiring
+xls2na ls2_a x1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xls2nb ls2_b x1_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xls2pa ls2_a ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xls2pb ls2_b ls2_a VMAX_EX VMAX_EX sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xls2op x1p_b ls2_b VMAX_EX VMAX_EX sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xls2on x1p_b ls2_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ doubled to pull X1's gate down sooner
+xls2on x1p_b ls2_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * X2 in slot 1 of the rising edge once N2C is low, and in slot 2 of the
 * falling edge
 xr1bp1 r1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
