@@ -210,9 +210,9 @@ set rows {
     }
 }
 
-# Where each row starts: room left of the N1 detector for its devices to
-# grow, and the level shifters' rows flush right, next to the slot inputs
-# and the VMAX spine, end where the decode row ends
+# Row offsets: room left of the N1 detector for its devices to grow, and
+# the level shifters' rows flush with the decode row's right end, next to
+# the slot inputs and the VMAX spine
 set starts {finals 3.0 latch decode exchange decode}
 
 # TRACKS
@@ -411,7 +411,6 @@ foreach {name type w l nf left gate right bulk} $devices {
     for {set strip 0} {$strip <= $nf} {incr strip} {
         lappend nets [expr {$strip % 2 ? $right : $left}]
     }
-    if {$nf == 1} {set nets [list $left $right]}
     dict set device $name [dict create type $type nf $nf gate $gate bulk $bulk \
         nets $nets shape [shape $type $w $l $nf]]
 }
@@ -431,14 +430,15 @@ dict for {row items} $rows {
         }
         lassign [split $item /] p n
         lappend columns [list column $p $n]
-        if {$p ne "-"} {dict set device $p well $well}
-        if {$n ne "-"} {dict set device $n well VSS}
-        foreach inst [list $p $n] {
-            if {$inst ne "-"} {
-                if {![dict exists $device $inst]} {error "$inst is not in the device table"}
-                if {[info exists placed($inst)]} {error "$inst placed twice"}
-                set placed($inst) $row
+        foreach inst [list $p $n] type {p n} net [list $well VSS] {
+            if {$inst eq "-"} continue
+            if {![dict exists $device $inst]} {error "$inst is not in the device table"}
+            if {[info exists placed($inst)]} {error "$inst placed twice"}
+            if {[dict get $device $inst type] ne $type || [dict get $device $inst bulk] ne $net} {
+                error "$inst does not belong on the $type side of a $net well"
             }
+            dict set device $inst well $net
+            set placed($inst) $row
         }
     }
     dict set order $row $columns
