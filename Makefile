@@ -64,8 +64,6 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-$(DRIVER): spice/warvolt_driver.spice
-
 $(MIM_UNIT): layout/warvolt_mim_unit.tcl
 	rm -rf $(dir $@)
 	$(MAGIC) $< </dev/null
@@ -89,7 +87,7 @@ PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
 
 picture: $(SWITCHES) $(DRIVER) $(PULSE)
 	$(call PICTURE,$(SWITCHES),doc/warvolt_switches.png,620)
-	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,340)
+	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,1540)
 	$(call PICTURE,$(PULSE),doc/warvolt_pulse.png,640)
 
 clean:
