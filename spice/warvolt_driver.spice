@@ -163,21 +163,33 @@ xx2dp x2_on x2_on_b VDDD_EX VDDD_EX sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad
 xx2dn x2_on x2_on_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * GUARD DETECTORS
-* Skewed NOR gates, enabled only while their answer is needed, so they
-* draw no static current. The wide NMOS on the watched net pulls each
-* trip point well below mid-rail.
-* x2_arm rises in slot 1 of the rising edge once N2C is below S7's threshold
+* Enabled only while their answer is needed, so they draw no static current.
+* x2_arm rises in slot 1 of the rising edge once N2C is below S7's threshold.
+* The wide NMOS of this skewed NOR pulls its trip point well below mid-rail.
 xdn2p1 xdn2_1 r1_b VDDD_DET VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2p2 x2_arm N2C xdn2_1 VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2n1 x2_arm N2C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xdn2n2 x2_arm r1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* n2c_arm rises in idle 2 once N1 has left S3's conduction; the long PMOS
-* sets the trip point and the delay
+* n2c_arm rises in idle 2 once N1 is within a few tens of millivolts of VSS.
+* A gate on N1 cannot trip that low, because S3's threshold is close to its
+* own. xdn1n5 takes N1 on its source and its gate from the matched diode
+* xdn1n4, so it sinks the diode's current with N1 at VSS and overcomes the
+* load xdn1p4 once N1 is below about two thermal voltages. Both currents stop
+* when n2c_arm rises, and xdn1n6 then holds n1_low_b at N1 without current.
 xdn1p1 xdn1_1 n2s_pu_b VDDD_DET VDDD_DET sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xdn1p2 n2c_arm N1 xdn1_1 VDDD_DET sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn1n1 n2c_arm N1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xdn1p3 n1_ref n2c_arm xdn1_1 VDDD_DET sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 10 uA at tt, for a 1.5 ns decision
+xdn1n4 n1_ref n1_ref VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 um2 against mismatch
+xdn1n5 n1_low_b n1_ref N1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xdn1n4
+xdn1p4 n1_low_b n2c_arm VDDD_DET VDDD_DET sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a third of the bias current
+xdn1n6 n1_low_b n2c_arm N1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, a hold
+xdn1p2 n2c_arm n1_low_b xdn1_1 VDDD_DET sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ near minimum, drives the N2C pull-up gate
+xdn1n1 n2c_arm n1_low_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ near minimum
 xdn1n2 n2c_arm n2s_pu_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdn1n3 n2c_arm PHD VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ turns N2C's pull-up off at the rising edge with no gate delay
+* A supply ramp in idle 2 can start the detector tripped with N1 high and
+* both currents off, and xdn1n7 clears that state. It is off well before the
+* trip on a real edge.
+xdn1n7 n2c_arm N1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ near minimum
 xn2cup1 n2c_pu_b n2c_arm VDDD_DET VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2cup2 n2c_pu_b ph_n VDDD_DET VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2cun1 n2c_pu_b n2c_arm xn2cu_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
