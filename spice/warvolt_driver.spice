@@ -174,10 +174,11 @@ xdn2n2 x2_arm r1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 * A gate on N1 cannot trip that low, because S3's threshold is close to its
 * own. xdn1n5 takes N1 on its source and its gate from the matched diode
 * xdn1n4, so it sinks the diode's current with N1 at VSS and overcomes the
-* load xdn1p4 once N1 is below about two thermal voltages. Both currents stop
-* when n2c_arm rises, and xdn1n6 then holds n1_low_b at N1 without current.
+* load xdn1p4 once N1 is within one to two thermal voltages of VSS. Both
+* currents stop when n2c_arm rises, and xdn1n6 then holds n1_low_b at N1
+* without current.
 xdn1p1 xdn1_1 n2s_pu_b VDDD_DET VDDD_DET sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xdn1p3 n1_ref n2c_arm xdn1_1 VDDD_DET sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 10 uA at tt, for a 1.5 ns decision
+xdn1p3 n1_ref n2c_arm xdn1_1 VDDD_DET sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 9 uA at tt, for a 1.5 ns decision
 xdn1n4 n1_ref n1_ref VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 um2 against mismatch
 xdn1n5 n1_low_b n1_ref N1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xdn1n4
 xdn1p4 n1_low_b n2c_arm VDDD_DET VDDD_DET sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a third of the bias current
