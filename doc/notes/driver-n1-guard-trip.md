@@ -22,7 +22,7 @@ The trip follows the thermal voltage rather than a threshold, so it is lowest at
 ## Attempts
 
 1. The common-gate stage with its bias and load gated by n2c_arm, without xdn1n6 and xdn1n7. The nominal trip was 0.049 V at tt, but in the guard_trip bench, which enables the detector during the supply ramp with N1 at VDDD, n2c_arm came up high at tt and ss_cold and stayed there, so the bench found no release. With n2c_arm high both currents are off, and nothing lifts n1_low_b whatever N1 does.
-2. With the hold and the clear added, a bias of 0.15/1 um (5 uA at tt) and a load of 0.15/4 um, the row was met: 0.031 to 0.059 V over 20 samples at tt. n2c_arm rose 2.1 ns after idle 2 started at tt, against 1.3 ns before (driver_energy deck, scratch copy with extra measures, schematic switches).
+2. With the hold and the clear added, a bias of 0.15/1 um (5 uA at tt) and a load of 0.15/4 um, the row was met: 0.031 to 0.059 V over 20 samples at tt (guard_trip bench, schematic). n2c_arm rose 2.1 ns after idle 2 started at tt, against 1.3 ns before (driver_energy deck, scratch copy with extra measures, schematic switches).
 3. The bias doubled to 0.15/0.5 um and the load shortened to 0.15/1.5 um, which is the circuit now in the driver. A weaker bias (0.15/2 um) was slower (3.9 ns) and took more energy, because n1_low_b then crosses the NOR's threshold slowly. A 2/0.5 um pair lowered the nominal trip at ff_hot by 12 mV for 4 fJ and 0.2 ns more, while the shorter load lowered it by 15 mV at no cost.
 
 ## Figures
@@ -31,7 +31,7 @@ The trip follows the thermal voltage rather than a threshold, so it is lowest at
 |---|---|---|---|
 | Trip, 20 mismatch samples (V) | guard_trip, tt, schematic | 0.348 to 0.363 | 0.031 to 0.056 |
 | Trip, nominal (V) | guard_trip, tt / ss_cold / ff_hot, schematic | 0.357 / 0.419 / 0.262 | 0.047 / 0.020 / 0.076 |
-| Detector current while armed, N1 above the trip (uA) | guard_trip deck with VDDD_DET metered, tt / ss_cold / ff_hot | 0 | 9.3 / 6.8 / 11.7 |
+| Detector current while armed, N1 above the trip (uA) | scratch copy of guard_trip with VDDD_DET metered, tt / ss_cold / ff_hot, schematic | 0 | 9.3 / 6.8 / 11.7 |
 | VDDD_DET current 5 us after the trip, N1 at 0 V (nA) | same deck, tt / ff_hot | 0.42 / 56 | 0.18 / 24 |
 | Detectors a cycle, exchange / classic (pJ) | driver_energy, tt | 0.049 / 0.033 | 0.063 / 0.049 |
 | Final stages a cycle, exchange / classic (pJ) | driver_energy, tt | 0.049 / 0.105 | 0.041 / 0.089 |
