@@ -168,7 +168,7 @@ xx2dn x2_on x2_on_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * The wide NMOS of this skewed NOR pulls its trip point well below mid-rail.
 xdn2p1 xdn2_1 r1_b VDDD_DET VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2p2 x2_arm N2C xdn2_1 VDDD_DET sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn2n1 x2_arm N2C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdn2n1 x2_arm N2C VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 6 um, so that the trip stays under 0.5 V on every mismatch sample
 xdn2n2 x2_arm r1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * n2c_arm rises in idle 2 once N1 is within a few tens of millivolts of VSS.
 * A gate on N1 cannot trip that low, because S3's threshold is close to its

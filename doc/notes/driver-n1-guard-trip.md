@@ -48,3 +48,7 @@ The driver_energy, drive and capability runs use the extracted switches and loop
 The new devices cost about 15 fJ a cycle in the detectors. The final stages take 8 to 16 fJ less, mostly because N1 no longer carries the gate of the 8 um NMOS, so the driver takes 7.6 fJ more a cycle exchanging and 4.9 fJ less in classic mode, and the drive saving falls by 0.3 points. N2C still rises within 3 ns of the start of idle 2 at every corner. The shoot-through row is unchanged, so the charge that it counts does not come from N2C rising early in idle 2.
 
 The six added devices change the random draws of every later device in a mismatch run. In the guard_trip bench the N2C guard's 20 samples are therefore a new draw, 0.477 to 0.503 V with one sample above its 0.5 V row, while its nominal trip is unchanged at 0.487 V. The previous netlist gives 0.479 to 0.497 V with another seed (--seed 2). The N2C guard has about two sigma of margin on its row.
+
+## The N2C guard after the change
+
+On the new draw the N2C guard's row missed by 3 mV in sample 12. Its NMOS on N2C (xdn2n1) is now 6 um in place of 4 um, which lowers the trip to 0.453 to 0.476 V over the same 20 samples at tt (guard_trip bench, schematic) and leaves the N1 guard's figures as above. X2 then closes a little later on the rising edge, and the drive bench at tt gives a saving of 24.67% (24.78% with 4 um) with the X1 slot 1.43 times its exchange (schematic driver, extracted switches and loop amplifier).
