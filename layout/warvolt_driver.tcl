@@ -144,14 +144,20 @@ set devices {
     xx2dn       n 0.5  0.13 1  VSS       x2_on_b   x2_on     VSS
 
     xdn2p2      p 1    0.13 1  xdn2_1    N2C       x2_arm    VDDD
-    xdn2n1      n 4    0.13 2  VSS       N2C       x2_arm    VSS
+    xdn2n1      n 6    0.13 2  VSS       N2C       x2_arm    VSS
     xdn2p1      p 1    0.13 1  VDDD      r1_b      xdn2_1    VDDD
     xdn2n2      n 0.3  0.13 1  x2_arm    r1_b      VSS       VSS
-    xdn1p2      p 0.15 0.5  1  xdn1_1    N1        n2c_arm   VDDD
-    xdn1n1      n 8    0.13 4  VSS       N1        n2c_arm   VSS
     xdn1p1      p 0.45 0.13 1  VDDD      n2s_pu_b  xdn1_1    VDDD
-    xdn1n2      n 0.3  0.13 1  n2c_arm   n2s_pu_b  VSS       VSS
     xdn1n3      n 0.45 0.13 1  VSS       PHD       n2c_arm   VSS
+    xdn1p2      p 0.3  0.13 1  xdn1_1    n1_low_b  n2c_arm   VDDD
+    xdn1n2      n 0.3  0.13 1  n2c_arm   n2s_pu_b  VSS       VSS
+    xdn1n1      n 0.3  0.13 1  VSS       n1_low_b  n2c_arm   VSS
+    xdn1n7      n 0.3  0.13 1  n2c_arm   N1        VSS       VSS
+    xdn1p3      p 0.15 0.5  1  xdn1_1    n2c_arm   n1_ref    VDDD
+    xdn1n4      n 1    0.5  1  VSS       n1_ref    n1_ref    VSS
+    xdn1p4      p 0.15 1.5  1  n1_low_b  n2c_arm   VDDD      VDDD
+    xdn1n5      n 1    0.5  1  N1        n1_ref    n1_low_b  VSS
+    xdn1n6      n 0.15 0.13 1  n1_low_b  n2c_arm   N1        VSS
     xn2cup1     p 1    0.13 1  n2c_pu_b  n2c_arm   VDDD      VDDD
     xn2cun1     n 1    0.13 1  xn2cu_1   n2c_arm   n2c_pu_b  VSS
     xn2cup2     p 1    0.13 1  VDDD      ph_n      n2c_pu_b  VDDD
@@ -177,7 +183,8 @@ set devices {
 # a new n-well for the PMOS that follow.
 set rows {
     finals {
-        VDDD xn2cup2/xn2cun2 xn2cup1/xn2cun1 -/xdn1n3 xdn1p1/xdn1n2 xdn1p2/xdn1n1
+        VDDD xn2cup2/xn2cun2 xn2cup1/xn2cun1 -/xdn1n3 xdn1p1/xdn1n2 xdn1p2/xdn1n1 -/xdn1n7
+        xdn1p3/xdn1n4 xdn1p4/xdn1n5 -/xdn1n6
         xn1_pu/xn1_pd -/xx2 xn2s_pu/xn2s_pd xdn2p1/xdn2n2 xdn2p2/xdn2n1 -/xn2c_pf xn2c_pu/xn2c_pd
         VMAX xx1_p/- xp1_pu/xp1_pd
     }
@@ -210,23 +217,25 @@ set rows {
     }
 }
 
-# Row offsets: room left of the N1 detector for its devices to grow, and
-# the level shifters' rows flush with the decode row's right end, next to
-# the slot inputs and the VMAX spine
-set starts {finals 3.0 latch decode exchange decode}
+# Row offsets: room left of the N1 detector for its devices to grow, the
+# decode row over the final stages that it drives, and the level shifters'
+# rows flush with the decode row's right end, next to the slot inputs and
+# the VMAX spine. The decode offset follows the detector's width, so that
+# the risers keep their columns when the detector changes.
+set starts {finals 3.0 decode 4.39 latch decode exchange decode}
 
 # TRACKS
 # One Metal3 track per net and row, numbered up from the NMOS side of the
 # channel. Nets on one track must not overlap.
 #   net row track
 set tracks {
-    ph_n       finals    0
+    ph_n       finals    8
     PHD        finals    0
     P1         finals    0
     n1_pd      finals    1
     x2_on      finals    1
     p1_pd      finals    1
-    n2c_arm    finals    2
+    n2c_arm    finals    6
     n2s_pd     finals    2
     x2_arm     finals    2
     x1p_b      finals    2
@@ -237,6 +246,9 @@ set tracks {
     p1_pu_b    finals    3
     N1         finals    4
     n2s_pu_b   finals    5
+    xdn1_1     finals    2
+    n1_low_b   finals    1
+    n1_ref     finals    3
     n2c_pu_b   finals    7
     CS_EN      decode    0
     n1_pd_b_3  decode    0
