@@ -61,7 +61,7 @@ set devices {
     xo2n2 sg13_lv_nmos 0.3 0.13 1 SLOT2 SLOT1 VSS VSS B 10
 }
 set mirrored {xs2pw xs2nw xs2p xs2n xr2p xr2n xa0p2 xa1p2 xa2p2 xo2n2
-    xp3 xp4 xp1 xp0 xn0 xn1 xx0}
+    xp2 xn0 xn1 xx0}
 
 # The two divider PMOS sit in their own wells, xdivlo's at MID, so both are
 # drawn with their own guard ring.
@@ -78,14 +78,14 @@ set stacks {
 }
 
 # XOR2, drawn once for each instance, and mirrored as a whole where its
-# name is listed above. Nets other than the pins and the supplies are local
+# name is listed above. Input A stands left, B in the middle and X right. Nets other than the pins and the supplies are local
 # to the instance.
 set xor_devices {
-    xp3 sg13_lv_pmos 0.22 0.13 1 X n1 n5 VDDD
-    xp4 sg13_lv_pmos 0.22 0.13 1 n5 B VDDD VDDD
-    xp1 sg13_lv_pmos 0.22 0.13 1 n1 B n6 VDDD
-    xp0 sg13_lv_pmos 0.22 0.13 1 n6 A VDDD VDDD
     xp2 sg13_lv_pmos 0.22 0.13 1 n5 A VDDD VDDD
+    xp0 sg13_lv_pmos 0.22 0.13 1 n6 A VDDD VDDD
+    xp1 sg13_lv_pmos 0.22 0.13 1 n1 B n6 VDDD
+    xp4 sg13_lv_pmos 0.22 0.13 1 n5 B VDDD VDDD
+    xp3 sg13_lv_pmos 0.22 0.13 1 X n1 n5 VDDD
     xn0 sg13_lv_nmos 0.15 0.13 1 n1 A VSS VSS
     xn4 sg13_lv_nmos 0.15 0.13 1 n3 A VSS VSS
     xn3 sg13_lv_nmos 0.15 0.13 1 X B n3 VSS
@@ -139,42 +139,42 @@ set ports {VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK}
 #   row net layer track
 set tracks {
     A NB metal3 0
-    A NC metal3 1
-    A DIVB metal3 2
-    A EN metal3 5
-    A MID metal3 3
-    A VSS metal3 2
-    A REP metal3 2
-    A PB metal3 5
     A PH metal3 0
-    A S1 metal3 2
-    A T1 metal3 2
+    A DIVB metal3 1
+    A VSS metal3 1
+    A REP metal3 1
+    A T1 metal3 1
+    A NC metal3 2
+    A MID metal3 3
+    A S1 metal3 3
     A S2 metal3 3
-    A T2 metal3 4
+    A EN metal3 4
+    A PB metal3 4
+    A T2 metal3 5
     B ENB metal3 0
     B NB metal3 1
-    B EN metal3 6
+    B EN metal3 5
     B KICK metal3 2
     B PB metal3 0
     B A0B metal3 2
     B PHD metal3 1
     B VDDD metal3 3
     B D0 metal3 1
-    B PH metal3 0
+    B xx0_n1 metal3 0
     B VSS metal3 2
     B xx0_n5 metal3 3
-    B xx0_n1 metal3 4
+    B PH metal3 2
+    B xx1_n5 metal3 0
     B xx1_n1 metal3 1
-    B D1 metal3 2
-    B xx1_n5 metal3 3
-    B T1 metal3 4
-    B xx2_n1 metal3 0
-    B D2 metal3 1
-    B xx2_n5 metal3 3
-    B T2 metal3 5
+    B T1 metal3 2
+    B D1 metal3 3
+    B xx2_n5 metal3 0
+    B xx2_n1 metal3 1
+    B T2 metal3 4
+    B D2 metal3 2
     B A1B metal3 0
     B SLOT1 metal3 0
-    B A2B metal3 2
+    B A2B metal3 1
     B SLOT2 metal3 3
 }
 
