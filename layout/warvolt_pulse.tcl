@@ -24,14 +24,14 @@ set devices {
     xmnc sg13_lv_pmos 0.6 0.5 1 NC PB VDDD VDDD A 3
     xnbd sg13_lv_nmos 1 1 1 NB NB VSS VSS A 3
     xncd sg13_lv_nmos 0.3 1 2 NC NC VSS VSS A 3
-    xs1p sg13_lv_pmos 1.9 0.5 1 S1P PB VDDD VDDD A 4
-    xs1n sg13_lv_nmos 1.65 1 11 S1N NC VSS VSS A 4
+    xs1p sg13_lv_pmos 6.65 0.5 5 S1P PB VDDD VDDD A 4
+    xs1n sg13_lv_nmos 5.5 1 11 S1N NC VSS VSS A 4
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD A 5
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS A 5
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD A 8
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS A 8
-    xs2p sg13_lv_pmos 4.4 0.5 3 S2P PB VDDD VDDD A 9
-    xs2n sg13_lv_nmos 1.35 1 9 S2N NC VSS VSS A 9
+    xs2p sg13_lv_pmos 39.6 0.5 15 S2P PB VDDD VDDD A 9
+    xs2n sg13_lv_nmos 5.94 1 9 S2N NC VSS VSS A 9
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD B 1
     xsudn sg13_lv_nmos 4 1 4 KICK NB VSS VSS B 1
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS B 1
@@ -71,26 +71,26 @@ set guarded {xdivlo xdivhi}
 # fingers whose middle strip is left open, so the inner node needs no wire.
 #   name device w l top gate bottom bulk row column
 set stacks {
-    xr1p sg13_lv_pmos 0.3 0.13 T1 S1 VDDD VDDD A 6
-    xr1n sg13_lv_nmos 0.15 0.13 T1 S1 VSS VSS A 6
-    xr2p sg13_lv_pmos 0.3 0.13 T2 S2 VDDD VDDD A 7
-    xr2n sg13_lv_nmos 0.15 0.13 T2 S2 VSS VSS A 7
+    xr1p sg13_lv_pmos 0.9 0.13 T1 S1 VDDD VDDD A 6
+    xr1n sg13_lv_nmos 0.45 0.13 T1 S1 VSS VSS A 6
+    xr2p sg13_lv_pmos 1.5 0.13 T2 S2 VDDD VDDD A 7
+    xr2n sg13_lv_nmos 0.75 0.13 T2 S2 VSS VSS A 7
 }
 
 # XOR2, drawn once for each instance, and mirrored as a whole where its
 # name is listed above. Input A stands left, B in the middle and X right. Nets other than the pins and the supplies are local
 # to the instance.
 set xor_devices {
-    xp2 sg13_lv_pmos 0.22 0.13 1 n5 A VDDD VDDD
-    xp0 sg13_lv_pmos 0.22 0.13 1 n6 A VDDD VDDD
-    xp1 sg13_lv_pmos 0.22 0.13 1 n1 B n6 VDDD
-    xp4 sg13_lv_pmos 0.22 0.13 1 n5 B VDDD VDDD
-    xp3 sg13_lv_pmos 0.22 0.13 1 X n1 n5 VDDD
-    xn0 sg13_lv_nmos 0.15 0.13 1 n1 A VSS VSS
-    xn4 sg13_lv_nmos 0.15 0.13 1 n3 A VSS VSS
-    xn3 sg13_lv_nmos 0.15 0.13 1 X B n3 VSS
-    xn1 sg13_lv_nmos 0.15 0.13 1 n1 B VSS VSS
-    xn2 sg13_lv_nmos 0.15 0.13 1 X n1 VSS VSS
+    xp2 sg13_lv_pmos 0.44 0.13 1 n5 A VDDD VDDD
+    xp0 sg13_lv_pmos 0.44 0.13 1 n6 A VDDD VDDD
+    xp1 sg13_lv_pmos 0.44 0.13 1 n1 B n6 VDDD
+    xp4 sg13_lv_pmos 0.44 0.13 1 n5 B VDDD VDDD
+    xp3 sg13_lv_pmos 0.44 0.13 1 X n1 n5 VDDD
+    xn0 sg13_lv_nmos 0.3 0.13 1 n1 A VSS VSS
+    xn4 sg13_lv_nmos 0.3 0.13 1 n3 A VSS VSS
+    xn3 sg13_lv_nmos 0.3 0.13 1 X B n3 VSS
+    xn1 sg13_lv_nmos 0.3 0.13 1 n1 B VSS VSS
+    xn2 sg13_lv_nmos 0.3 0.13 1 X n1 VSS VSS
 }
 #   instance X A B row column
 set xors {

@@ -22,17 +22,18 @@ xp16 BOT VSS p15 VDDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.0285p ad=0.0285p ps=
 .ends warvolt_pulse_replica
 
 .subckt warvolt_pulse_xor X A B VDDD VSS
-* The kit's XOR2 at near-minimum widths, so that a tap sees little load and little charge is switched.
-xn0 n1 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn1 n1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp0 n6 A VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xp1 n1 B n6 VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xn4 n3 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn3 X B n3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn2 X n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp2 n5 A VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xp4 n5 B VDDD VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xp3 X n1 n5 VDDD sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+* The kit's XOR2 at twice near-minimum widths. Each output drives about 6 fF of wiring in the
+* drawn cell, which made the minimum taps the slowest step after a phase edge.
+xn0 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn1 n1 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp0 n6 A VDDD VDDD sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+xp1 n1 B n6 VDDD sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+xn4 n3 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn3 X B n3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2 X n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2 n5 A VDDD VDDD sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+xp4 n5 B VDDD VDDD sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
+xp3 X n1 n5 VDDD sg13_lv_pmos w=0.44u l=0.13u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
 .ends warvolt_pulse_xor
 
 .subckt warvolt_pulse VDDD VSS EN PH PB PHD SLOT1 SLOT2 MID REP NB KICK
@@ -76,29 +77,29 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=1.9u l=0.5u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ X1 slot, 1.6 Iref, 3.1 ns at ss_cold
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=6.65u l=0.5u ng=5 as=1.463p ad=1.463p ps=10.18u pd=10.18u $ X1 slot, 5.5 Iref against S1's 4 fF of wiring, 3.0 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs1n S1N NC VSS VSS sg13_lv_nmos w=1.65u l=1u ng=11 as=0.336p ad=0.336p ps=6.28u pd=6.28u $ X2 slot, 2.75 Iref, long enough for the N2C guard too
+xs1n S1N NC VSS VSS sg13_lv_nmos w=5.5u l=1u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u $ X2 slot, 9.2 Iref against the wiring, long enough for the N2C guard too
 xc1 S1 VSS cap_cmim w=1.15u l=1.15u $ 2.2 fF, the smallest square MIM the kit allows (MIM.a, MIM.f)
 * The inverters are stacked two high, because the slow ramp on S1 and S2 drew crossover current
 * through both sides, about 60 fJ a cycle at ff_hot with single devices.
-xr1p T1 S1 r1p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr1p2 r1p S1 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr1n T1 S1 r1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr1n2 r1n S1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr1p T1 S1 r1p VDDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three times the first cut, for T1's 10 fF of wiring
+xr1p2 r1p S1 VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xr1n T1 S1 r1n VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xr1n2 r1n S1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * DELAY CELL 2
 * T1 rises into X1's slot and falls into X2's, so here the NMOS side sets the X1 slot.
-xs2p S2P PB VDDD VDDD sg13_lv_pmos w=4.4u l=0.5u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u $ X2 slot, 3.7 Iref, two fingers to share the precharged drain
+xs2p S2P PB VDDD VDDD sg13_lv_pmos w=39.6u l=0.5u ng=15 as=7.92p ad=7.92p ps=48.24u pd=48.24u $ X2 slot, 33 Iref, so that the falling edge ends within 5 ns at ss_cold
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=1.35u l=1u ng=9 as=0.279p ad=0.279p ps=5.22u pd=5.22u $ X1 slot, 2.25 Iref, 1.4 times the rising exchange at tt
+xs2n S2N NC VSS VSS sg13_lv_nmos w=5.94u l=1u ng=9 as=1.2276p ad=1.2276p ps=10.32u pd=10.32u $ X1 slot, 9.9 Iref against the wiring, 1.5 times the rising exchange at tt
 xc2 S2 VSS cap_cmim w=1.15u l=1.15u $ as cell 1
-xr2p T2 S2 r2p VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr2p2 r2p S2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr2n T2 S2 r2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr2n2 r2n S2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xr2p T2 S2 r2p VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ five times the first cut, to end the falling edge sooner
+xr2p2 r2p S2 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xr2n T2 S2 r2n VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xr2n2 r2n S2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * SLOT DECODE
 * PHD runs through the same XOR and AND as SLOT1, so that the two line up.
