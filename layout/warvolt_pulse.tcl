@@ -31,7 +31,7 @@ set devices {
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD A 8
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS A 8
     xs2p sg13_lv_pmos 39.6 0.5 15 S2P PB VDDD VDDD A 9
-    xs2n sg13_lv_nmos 5.94 1 9 S2N NC VSS VSS A 9
+    xs2n sg13_lv_nmos 5.58 1 9 S2N NC VSS VSS A 9
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD B 1
     xsudn sg13_lv_nmos 4 1 4 KICK NB VSS VSS B 1
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS B 1
@@ -39,10 +39,10 @@ set devices {
     xpboff sg13_lv_pmos 0.3 0.13 1 PB EN VDDD VDDD B 2
     xeninvn sg13_lv_nmos 0.15 0.13 1 ENB EN VSS VSS B 2
     xnboff sg13_lv_nmos 0.3 0.13 1 NB ENB VSS VSS B 2
-    xa0p1 sg13_lv_pmos 0.25 0.13 1 A0B D0 VDDD VDDD B 4
-    xa0p2 sg13_lv_pmos 0.25 0.13 1 A0B VDDD VDDD VDDD B 4
-    xa0n2 sg13_lv_nmos 0.2 0.13 1 a0m VDDD VSS VSS B 4
-    xa0n1 sg13_lv_nmos 0.2 0.13 1 A0B D0 a0m VSS B 4
+    xa0p1 sg13_lv_pmos 0.5 0.13 1 A0B D0 VDDD VDDD B 4
+    xa0p2 sg13_lv_pmos 0.5 0.13 1 A0B VDDD VDDD VDDD B 4
+    xa0n2 sg13_lv_nmos 0.4 0.13 1 a0m VDDD VSS VSS B 4
+    xa0n1 sg13_lv_nmos 0.4 0.13 1 A0B D0 a0m VSS B 4
     xa1p1 sg13_lv_pmos 0.25 0.13 1 A1B D1 VDDD VDDD B 8
     xa1p2 sg13_lv_pmos 0.25 0.13 1 A1B EN VDDD VDDD B 8
     xa1n2 sg13_lv_nmos 0.2 0.13 1 a1m EN VSS VSS B 8
@@ -51,8 +51,8 @@ set devices {
     xa2p2 sg13_lv_pmos 0.2 0.13 1 A2B EN VDDD VDDD B 11
     xa2n2 sg13_lv_nmos 0.15 0.13 1 a2m EN VSS VSS B 11
     xa2n1 sg13_lv_nmos 0.15 0.13 1 A2B D2 a2m VSS B 11
-    xo0p sg13_lv_pmos 1 0.13 1 PHD A0B VDDD VDDD B 3
-    xo0n sg13_lv_nmos 0.5 0.13 1 PHD A0B VSS VSS B 3
+    xo0p sg13_lv_pmos 2 0.13 1 PHD A0B VDDD VDDD B 3
+    xo0n sg13_lv_nmos 1 0.13 1 PHD A0B VSS VSS B 3
     xo1p sg13_lv_pmos 1 0.13 1 SLOT1 A1B VDDD VDDD B 9
     xo1n sg13_lv_nmos 0.5 0.13 1 SLOT1 A1B VSS VSS B 9
     xo2p1 sg13_lv_pmos 2 0.13 1 o2m SLOT1 VDDD VDDD B 10
