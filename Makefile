@@ -90,7 +90,7 @@ PICTURE = $(PYTHON_EXE) -c 'import klayout.lay as lay; \
 picture: $(SWITCHES) $(DRIVER) $(PULSE)
 	$(call PICTURE,$(SWITCHES),doc/warvolt_switches.png,620)
 	$(call PICTURE,$(DRIVER),doc/warvolt_driver.png,340)
-	$(call PICTURE,$(PULSE),doc/warvolt_pulse.png,640)
+	$(call PICTURE,$(PULSE),doc/warvolt_pulse.png,220)
 
 clean:
 	rm -rf $(BUILD)
