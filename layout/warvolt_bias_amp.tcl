@@ -33,71 +33,56 @@ set trunk_pitch 0.8
 # DEVICES
 # Every terminal leaves its device on a vertical Metal2 riser: the gate at the
 # left end of its top contact, each strip from its contact, and the guard ring
-# from its top side to the right of the strips. The strips' Metal1 is grown
-# to the kit's minimum area, and the gate contact is moved out to keep Metal1
-# spacing from it.
+# from its top side to the right of the strips.
 set x 0.0
 set previous ""
 set risers {}
-set high 0.0
+set top 0.0
 foreach {inst device w l drain gate source bulk} $devices {
     if {$previous ne ""} {
         set x [expr {$x + (($device eq "sg13_lv_pmos" || $previous eq "sg13_lv_pmos") ? 2.0 : 1.0)}]
     }
-    set half [expr {max($w / 2.0, 0.18)}]
-    set reach [expr {$half - $w / 2.0 + 0.32}]
-    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 m 1 \
-        guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 viagr 0 \
-        gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
-
-    # Geometry of the generated cell, about its own origin
-    set contact [expr {$device eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
-    lassign [extent $cell $contact] cx1 cy1 cx2 cy2
-    lassign [extent $cell pc [list -500 $cy2 500 500]] px1 py1 px2 py2
-    lassign [extent $cell pc [list -500 -500 500 $cy1]] qx1 qy1 qx2 qy2
-    load $cell
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    lassign [extent $cell metal1 [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]] - ry1 - ry2
+    set shape [device_cell $device $w $l 1 1 1]
+    dict with shape {}
 
     # Contacts centred on y = 0
-    set ox [expr {$x - $bx1}]
-    set oy [expr {-($cy1 + $cy2) / 2.0}]
+    set ox [expr {$x - $left}]
+    set oy [expr {-$dy}]
     load warvolt_bias_amp
     box values {*}[um $ox $oy $ox $oy]
     getcell $cell child 0 0
     identify $inst
-    set high [expr {max($high, $oy + $by2)}]
-    set x [expr {$ox + $bx2}]
+    set top [expr {max($top, $high)}]
+    set x [expr {$ox + $right}]
     set previous $device
 
     # Strips
-    set first [expr {$ox + $cx1 + 0.08}]
-    set last [expr {$ox + $cx2 - 0.08}]
+    set first [expr {$ox + $first}]
+    set last [expr {$ox + $last}]
     foreach strip {0 1} net [list $source $drain] {
         set sx [expr {$strip ? $last : $first}]
-        rect metal1 [expr {$sx - 0.13}] -$half [expr {$sx + 0.13}] $half
+        rect metal1 [expr {$sx - 0.13}] -$half_height [expr {$sx + 0.13}] $half_height
         cut via1 $sx 0
         lappend risers [list $net $sx -0.15]
     }
 
     # Gate pads, the top one drawn out to the left for the riser
-    rect metal1 [expr {$ox + $qx1 - 0.175}] [expr {$oy + $qy1 - 0.025}] \
-        [expr {$ox + $qx2 + 0.175}] [expr {$oy + $qy2 + 0.025}]
-    rect metal1 [expr {$ox + $px1 - 0.175}] [expr {$oy + $py1 - 0.025}] \
-        [expr {$ox + $px2 + 0.175}] [expr {$oy + $py2 + 0.025}]
+    foreach gate_pad [list $far_pad $pad] {
+        lassign $gate_pad fx1 fy1 fx2 fy2
+        rect metal1 [expr {$ox + $fx1}] $fy1 [expr {$ox + $fx2}] $fy2
+    }
+    lassign $pad - fy1 - fy2
     set gx [expr {$first - 0.6}]
-    set gy [expr {$oy + ($py1 + $py2) / 2.0}]
-    rect metal1 [expr {$gx - 0.15}] [expr {$oy + $py1 - 0.025}] [expr {$ox + $px1 + 0.1}] [expr {$oy + $py2 + 0.025}]
+    set gy [expr {($fy1 + $fy2) / 2.0}]
+    rect metal1 [expr {$gx - 0.15}] $fy1 [expr {$ox + $gate_x + 0.1}] $fy2
     cut via1 $gx $gy
     lappend risers [list $gate $gx [expr {$gy - 0.15}]]
 
     # Guard ring
     set rx [expr {$last + 0.6}]
-    set ry [expr {$oy + ($ry1 + $ry2) / 2.0}]
-    rect metal1 [expr {$rx - 0.15}] [expr {$ry - 0.15}] [expr {$rx + 0.15}] [expr {$ry + 0.15}]
-    cut via1 $rx $ry
-    lappend risers [list $bulk $rx [expr {$ry - 0.15}]]
+    rect metal1 [expr {$rx - 0.15}] [expr {$ring - 0.15}] [expr {$rx + 0.15}] [expr {$ring + 0.15}]
+    cut via1 $rx $ring
+    lappend risers [list $bulk $rx [expr {$ring - 0.15}]]
 }
 set width $x
 
@@ -113,7 +98,7 @@ foreach net [list $top_net $bottom_net] {
 }
 set trunk_right $x
 
-set ty [expr {$high + 0.6}]
+set ty [expr {$top + 0.6}]
 set tracks {}
 foreach riser $risers {
     set net [lindex $riser 0]

@@ -262,55 +262,6 @@ proc rail_of {half} {
     return [expr {$half eq "N" ? "VSS" : "VDDD"}]
 }
 
-# DEVICE CELLS
-# One gate contact, on the channel side. The strips' Metal1 is grown to the
-# kit's minimum area, and the gate contact is moved out to keep Metal1
-# spacing from it.
-proc make {device w l nf side guard} {
-    set half [expr {max($w / 2.0, 0.18)}]
-    set reach [expr {$half - $w / 2.0 + 0.32}]
-    set top [expr {$side > 0 ? 1 : 0}]
-    set cell [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 \
-        guard $guard conn_gates 1 topc [expr {$top || $guard}] botc [expr {!$top || $guard}] viasrc 0 viadrn 0 \
-        viagate 0 viagr 0 gate_to_polycont $reach set_x_to_guard 1.2 doports 0]
-    set contact [expr {$device eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
-    lassign [extent $cell $contact] cx1 cy1 cx2 cy2
-    if {$top} {
-        set window [list -500 $cy2 500 500]
-    } else {
-        set window [list -500 -500 500 $cy1]
-    }
-    lassign [extent $cell pc $window] px1 py1 px2 py2
-    load $cell
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    set dy [expr {($cy1 + $cy2) / 2.0}]
-    set shape [dict create cell $cell half_height $half \
-        first [expr {$cx1 + 0.08}] last [expr {$cx2 - 0.08}] gate_x $px1 \
-        pad [list [expr {$px1 - 0.175}] [expr {$py1 - 0.025 - $dy}] \
-            [expr {$px2 + 0.175}] [expr {$py2 + 0.025 - $dy}]] \
-        left $bx1 right $bx2 low [expr {$by1 - $dy}] high [expr {$by2 - $dy}] dy $dy]
-    if {$guard} {
-        if {$top} {
-            set window [list $bx1 [expr {$py2 + 0.1}] $bx2 $by2]
-        } else {
-            set window [list $bx1 $by1 $bx2 [expr {$py1 - 0.1}]]
-        }
-        lassign [extent $cell metal1 $window] - ry1 - ry2
-        dict set shape ring [expr {($ry1 + $ry2) / 2.0 - $dy}]
-        if {$top} {
-            lassign [extent $cell pc [list -500 -500 500 $cy1]] - qy1
-            set window [list $bx1 $by1 $bx2 [expr {$qy1 - 0.1}]]
-        } else {
-            lassign [extent $cell pc [list -500 $cy2 500 500]] - - - qy2
-            set window [list $bx1 [expr {$qy2 + 0.1}] $bx2 $by2]
-        }
-        lassign [extent $cell metal1 $window] - ry1 - ry2
-        dict set shape ring_far [expr {($top ? $ry1 + 0.16 : $ry2 - 0.16) - $dy}]
-    }
-    return $shape
-}
-
 foreach name $order {
     set entry [dict get $entries $name]
     dict with entry {}
@@ -318,7 +269,7 @@ foreach name $order {
         dict set entries $name [dict merge $entry {first 0.0 last 0.0 left -0.2 right 0.2}]
         continue
     }
-    set shape [make $device $w $l $nf [side_of $row $half] $guard]
+    set shape [device_cell $device $w $l $nf [side_of $row $half] $guard]
     dict set entries $name [dict merge $entry $shape]
 }
 
