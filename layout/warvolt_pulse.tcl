@@ -104,9 +104,6 @@ set xors {
 # over xmref, because every femtofarad on REP costs bias-loop phase margin.
 set replica {units 2 series 8 w 0.15 l 0.3 device sg13_lv_pmos gate VSS bulk VDDD left VDDD right REP row A column 2}
 
-# Neighbours in a half join their strips of one net on Metal1, and their
-# gates of one net likewise.
-
 # A gate on the far rail reaches it through a tie, a riser from the rail at
 # the start of its column.
 #   net row column
@@ -177,9 +174,6 @@ set tracks {
     B A2B metal3 1
     B SLOT2 metal3 3
 }
-
-# Row B starts this far right of row A's second column
-set row_b_offset 0.0
 
 set strip_gap 1.1   ;# strip to strip between neighbours, room for a gate riser
 set island_gap 3.0  ;# bounding box to bounding box beside a guard ring
@@ -357,7 +351,8 @@ proc dict_values_for {pairs key} {
 }
 
 place_row A 0.0
-set row_b_start [expr {$row_b_offset + [tcl::mathfunc::min {*}[lmap name [concat $halves(A,2,N) $halves(A,2,P)] {field $name x}]]}]
+# Row B starts over row A's second column, where the shared well begins
+set row_b_start [expr {[tcl::mathfunc::min {*}[lmap name [concat $halves(A,2,N) $halves(A,2,P)] {field $name x}]]}]
 place_row B $row_b_start
 
 # Extent of each row, by bounding boxes
@@ -388,7 +383,7 @@ proc root {id} {
     while {[dict get $parent $id] ne $id} {set id [dict get $parent $id]}
     return $id
 }
-proc join {a b} {
+proc unite {a b} {
     global parent
     dict set parent [root $a] [root $b]
 }
@@ -403,7 +398,7 @@ foreach row {A B} {
         foreach name $order {
             if {[field $name row] eq $row && [field $name half] eq $half} {lappend names $name}
         }
-        set names [lsort -real -command {apply {{a b} {expr {[field $a x] < [field $b x] ? -1 : 1}}}} $names]
+        set names [lsort -command {apply {{a b} {expr {[field $a x] < [field $b x] ? -1 : 1}}}} $names]
         set before ""
         foreach name $names {
             set entry [dict get $entries $name]
@@ -424,7 +419,7 @@ foreach row {A B} {
             set index 0
             foreach net $strips {
                 if {$net ne "-" && $net ne $rail && $index > [lsearch -exact $strips $net]} {
-                    join $name/$index $name/[lsearch -exact $strips $net]
+                    unite $name/$index $name/[lsearch -exact $strips $net]
                 }
                 incr index
             }
@@ -438,11 +433,11 @@ foreach row {A B} {
                 set net [lindex [field $before strips] end]
                 set reach [expr {$x - [field $before x] - [span $before]}]
                 if {$net eq [lindex $strips 0] && $net ne "-" && $net ne $rail && $reach < 3.0} {
-                    join $before/[expr {[llength [field $before strips]] - 1}] $name/0
+                    unite $before/[expr {[llength [field $before strips]] - 1}] $name/0
                     lappend bridges [list $before $name]
                 }
                 if {$gate eq [field $before gate] && !$guard && ![field $before guard]} {
-                    join $before/gate $name/gate
+                    unite $before/gate $name/gate
                     lappend gate_bridges [list $before $name]
                 }
             }
