@@ -24,7 +24,7 @@ set devices {
     xmnc sg13_lv_pmos 0.6 0.5 1 NC PB VDDD VDDD A 3
     xnbd sg13_lv_nmos 1 1 1 NB NB VSS VSS A 3
     xncd sg13_lv_nmos 0.3 1 2 NC NC VSS VSS A 3
-    xs1p sg13_lv_pmos 6.65 0.5 5 S1P PB VDDD VDDD A 4
+    xs1p sg13_lv_pmos 6.3 0.5 5 S1P PB VDDD VDDD A 4
     xs1n sg13_lv_nmos 5.5 1 11 S1N NC VSS VSS A 4
     xs1pw sg13_lv_pmos 0.3 0.13 1 S1 PH S1P VDDD A 5
     xs1nw sg13_lv_nmos 0.15 0.13 1 S1 PH S1N VSS A 5

@@ -77,7 +77,7 @@ xsuen KICK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * DELAY CELL 1
 * PH falls into X1's slot and rises into X2's, so the PMOS side sets the X1 slot here.
-xs1p S1P PB VDDD VDDD sg13_lv_pmos w=6.65u l=0.5u ng=5 as=1.463p ad=1.463p ps=10.18u pd=10.18u $ X1 slot, 5.5 Iref against S1's 4 fF of wiring, 3.0 ns at ss_cold
+xs1p S1P PB VDDD VDDD sg13_lv_pmos w=6.3u l=0.5u ng=5 as=1.386p ad=1.386p ps=9.76u pd=9.76u $ X1 slot, 5.3 Iref against S1's 4 fF of wiring, 3.1 ns at ss_cold
 xs1pw S1 PH S1P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1nw S1 PH S1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xs1n S1N NC VSS VSS sg13_lv_nmos w=5.5u l=1u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u $ X2 slot, 9.2 Iref against the wiring, long enough for the N2C guard too
