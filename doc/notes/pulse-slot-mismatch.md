@@ -26,11 +26,12 @@ The retune against the drawn cell's wiring (note "Pulse generator and loop ampli
 |---|---|---|---|
 | Drawn, PHD 57 to 107 ps behind SLOT1 | 0.83 to 1.53 | 1.30 to 2.50 | 0.83 to 1.53, 8 samples under 1.25 |
 | Drawn, PHD within 20 ps of SLOT1, xs2n 5.58 um | 1.33 to 1.79 | 1.44 to 2.28 | 1.33 to 1.79 |
+| Same, xs1p 6.3 um (the present cell) | 1.39 to 1.87 | 1.44 to 2.28 | 1.39 to 1.87 |
 
-In the first run the low samples were not short slots. Their falling exchange took up to 3.2 ns against about 1.4 ns, and the slot ended first. With PHD's path widened the falling exchange varies by a sigma of 16 ps, and the falling X1 slot by 152 ps. The edge_time_mismatch row gives 2.97 to 4.06 ns in the second run.
+In the first run the low samples were not short slots. Their falling exchange took up to 3.2 ns against about 1.4 ns, and the slot ended first. With PHD's path widened the falling exchange varies by a sigma of 16 ps, and the falling X1 slot by 152 ps. The edge_time_mismatch row gives 3.03 to 4.06 ns on the present cell.
 
 ## Status
 
-The earlier status below holds for the schematic. On the drawn and retuned cell the row was met in one run of 20 samples (`signoff sim signoff/warvolt.toml core_edges --corner tt --samples 20`), with the five reference devices unchanged.
+The earlier status below holds for the schematic. On the drawn and retuned cell the row was met in each of the last two runs of 20 samples (`signoff sim signoff/warvolt.toml core_edges --corner tt --samples 20`), with the five reference devices unchanged.
 
 Not fixed on the schematic. The row stays in the pending list. A fix needs the mirrors and the starving devices larger at the same L with their drains kept small (for example, the starving device split from its precharged node by a cascode), and the inverters that read the timing nodes sized for matching, followed by a retune of the slots at the three corners.
