@@ -88,11 +88,11 @@ set devices {
     xhbp2       p 0.45 0.13 1  h_b_1     gate_b    h_b       VDDD
     xhkn1       n 0.3  0.13 1  h_b_5     gate_b    h_b       VSS
     xhkp2       p 0.3  0.13 1  h_b       gate      h_b_4     VDDD
-    xhbn1       n 0.3  0.13 1  h_b       gate      h_b_2     VSS
+    xhbn1       n 0.6  0.13 1  h_b       gate      h_b_2     VSS
     xhbp1       p 0.45 0.13 1  h_b_1     PHD       VDDD      VDDD
-    xhbn2       n 0.3  0.13 1  h_b_2     PHD       h_b_3     VSS
+    xhbn2       n 0.6  0.13 1  h_b_2     PHD       h_b_3     VSS
     xhbp3       p 0.3  0.13 1  VDDD      DRV_EN    h_b       VDDD
-    xhbn3       n 0.3  0.13 1  h_b_3     DRV_EN    VSS       VSS
+    xhbn3       n 0.6  0.13 1  h_b_3     DRV_EN    VSS       VSS
     xhp         p 0.45 0.13 1  VDDD      h_b       h         VDDD
     xhn         n 0.3  0.13 1  VSS       h_b       h         VSS
     xn2sdp1     p 0.6  0.13 1  VDDD      h_b       n2s_pd    VDDD
@@ -107,10 +107,12 @@ set devices {
     xls1op      p 1.2  0.13 1  VMAX      ls1_a     p1_pu_b   VMAX
     xls1on      n 0.6  0.13 1  VSS       ls1_a     p1_pu_b   VSS
 
+    xx1hp       p 0.3  0.13 1  x1_h      h_b       VDDD      VDDD
+    xx1hn       n 0.15 0.13 1  x1_h      h_b       VSS       VSS
     xx1bp2      p 0.45 0.13 1  VDDD      SLOT1     x1_b_1    VDDD
     xx1bn3      n 0.4  0.13 1  x1_b      SLOT1     x1_b_3    VSS
-    xx1bp1      p 0.45 0.13 1  x1_b_1    ph_n      VDDD      VDDD
-    xx1bn2      n 0.4  0.13 1  x1_b_3    ph_n      x1_b_2    VSS
+    xx1bp1      p 0.45 0.13 1  x1_b_1    x1_h      VDDD      VDDD
+    xx1bn2      n 0.4  0.13 1  x1_b_3    x1_h      x1_b_2    VSS
     xx1bp3      p 0.45 0.13 1  x1_b      PHD       x1_b_1    VDDD
     xx1bn4      n 0.4  0.13 1  x1_b_2    PHD       x1_b_4    VSS
     xx1bp4      p 0.45 0.13 1  x1_b_1    SLOT2     x1_b      VDDD
@@ -197,7 +199,7 @@ set rows {
         xidlep1/xidlen1 xidlep2/xidlen2 xr1bp1/xr1bn1 xr1bp2/xr1bn2 xr1bp3/xr1bn3
     }
     latch {
-        VDDD xn2sdp2/xn2sdn2 xn2sdp1/xn2sdn1 xgate_bp1/xgate_bn1 xgate_bp2/xgate_bn2 xgatep/xgaten
+        VDDD xx1hp/xx1hn xn2sdp2/xn2sdn2 xn2sdp1/xn2sdn1 xgate_bp1/xgate_bn1 xgate_bp2/xgate_bn2 xgatep/xgaten
         xhbp3/xhbn3 xhbp1/xhbn2 xhkp2/xhbn1 xhbp2/xhkn1 xhkp1/xhkn2 xhp/xhn
         VMAX xls1pa/xls1na xls1pb/xls1nb xls1op/xls1on
     }
@@ -286,6 +288,7 @@ set tracks {
     gate_b     latch     4
     ls1_a      latch     4
     gate       latch     5
+    x1_h       latch     5
     DRV_EN     latch     6
     PHD        latch     6
     h_b_4      latch     6
@@ -298,7 +301,7 @@ set tracks {
     SLOT2      exchange  2
     ex         exchange  2
     x1p_b      exchange  2
-    ph_n       exchange  3
+    x1_h       exchange  3
     ls2_b      exchange  3
     x1_b_1     exchange  4
     ls2_a      exchange  4
@@ -327,7 +330,6 @@ set risers {
     n1_pd      xn1dn     -0.05 {finals decode}
     n2s_pu_b   xn2sun1   -0.26 {finals decode}
     ph_n       xn1dbn2   0.00  {finals decode}
-    ph_n       xx1bn2    0.00  {decode exchange}
     PHD        xhbn2     0.00  {finals decode latch exchange}
     SLOT1      xx1bn3    -0.31 {decode exchange}
     SLOT2      xx1bn5    0.00  {decode latch exchange}
@@ -338,6 +340,7 @@ set risers {
     DRV_EN     xn2sdn2   0.00  {decode latch}
     ex         xx1bn1    0.00  {decode exchange}
     ex_b       xn1dbn3   0.00  {decode latch}
+    x1_h       xx1hn     0.00  {latch exchange}
 }
 
 # Slot inputs enter at the right edge on their decode tracks

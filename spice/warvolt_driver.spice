@@ -99,9 +99,9 @@ xgaten gate gate_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 xhbp1 h_b_1 PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xhbp2 h_b gate_b h_b_1 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xhbp3 h_b DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds h low while the drivers are off
-xhbn1 h_b gate h_b_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhbn2 h_b_2 PHD h_b_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhbn3 h_b_3 DRV_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhbn1 h_b gate h_b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.6 um against the drawn h_b wiring
+xhbn2 h_b_2 PHD h_b_3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.6 um against the drawn h_b wiring
+xhbn3 h_b_3 DRV_EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.6 um against the drawn h_b wiring
 xhkp1 h_b_4 h VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhkp2 h_b gate h_b_4 VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhkn1 h_b gate_b h_b_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -125,13 +125,19 @@ xls1on p1_pu_b ls1_a VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 * EXCHANGE SWITCH DRIVE
 * X1 is a PMOS, on in slot 1 of the falling edge and slot 2 of the rising
 * edge; its gate is shifted to VMAX
-xx1bp1 x1_b_1 ph_n VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* X1's falling-edge term takes x1_h, a copy of the latched phase h, in place
+* of ph_n, because PHD and ph_n reach this gate after SLOT1 while h settles
+* half a period earlier. The copy has an inverter of its own off h_b, so that
+* its wiring stays off h, which is on P1's release path.
+xx1hp x1_h h_b VDDD_EX VDDD_EX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of h, timing not critical
+xx1hn x1_h h_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of h, timing not critical
+xx1bp1 x1_b_1 x1_h VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ latched phase
 xx1bp2 x1_b_1 SLOT1 VDDD_EX VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp3 x1_b PHD x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp4 x1_b SLOT2 x1_b_1 VDDD_EX sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xx1bp5 x1_b ex VDDD_EX VDDD_EX sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xx1bn1 x1_b_2 ex VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xx1bn2 x1_b_3 ph_n x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xx1bn2 x1_b_3 x1_h x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ latched phase
 xx1bn3 x1_b SLOT1 x1_b_3 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xx1bn4 x1_b_4 PHD x1_b_2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xx1bn5 x1_b SLOT2 x1_b_4 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
