@@ -69,7 +69,7 @@ The devices stand in rows of columns with shared wells and taps, each net has on
 | Schematic with the h latch's pull-down at 0.6 um | | 3.099 | 2.288 | 26.19 | 1.659 | 1.521 |
 | h latch's pull-down at 0.6 um drawn (now) | 390.5 | 3.495 | 2.889 | 17.34 | 1.327 | 1.052 |
 
-The level-shifter drawing gave 14.78% and a ratio of 1.009 at ss_cold, and 17.72% and 1.343 at ff_hot. With the pulse generator's layout as well (the core configuration as it stands, with the pulse generator's first drawing) it gave -2.09% and a ratio of 3.90 at tt, because slot 1 of that drawing lasts 7.8 ns. At ss_cold the matched-pair N1 guard drawing gives 13.90% and a ratio of 0.998, and the present one 15.57% and 1.228, where its schematic gives 25.17% and 1.578 (24.89% and 1.397 before these changes).
+The level-shifter drawing gave 14.78% and a ratio of 1.009 at ss_cold, and 17.72% and 1.343 at ff_hot. With the pulse generator's layout as well (the core configuration as it stands, with the pulse generator's first drawing) it gave -2.09% and a ratio of 3.90 at tt, because slot 1 of that drawing lasts 7.8 ns. At ss_cold the matched-pair N1 guard drawing gives 13.90% and a ratio of 0.998, and the present one 15.57% and 1.228, where its schematic gives 25.17% and 1.578 (24.89% and 1.397 before these changes). At ff_hot the present drawing gives 17.88% and 1.600, and its schematic 25.54% and 1.965.
 
 ## Resizes that were tried
 

@@ -38,3 +38,5 @@ The earlier X1 does not lower the energy of the falling edge, because the exchan
 Using h itself on the X1 gates gave the same ratio (1.322 drawn at tt) but a saving of 16.68%, with ratio_rise at 0.985, because the extra load on h slowed P1's release on the rising edge. On the schematic at tt that netlist stopped the drive_core run with "timestep too small" on VIN at 2.274 us, so it was not kept.
 
 The driver as committed also has the h latch's pull-down widened to 0.6 um. With both changes the figures are 17.34% and 1.327 drawn at tt, 15.57% and 1.228 drawn at ss_cold, 26.19% and 1.659 on the schematic at tt, 25.17% and 1.578 on the schematic at ss_cold, and 24.83% and 1.503 on the drive bench at tt (note "Drivers: compact drawing of the driver and its wiring").
+
+Under mismatch (`signoff sim -j 1 signoff/warvolt.toml core_edges --corner tt --samples 20`, schematic driver) the falling edge's ratio is now 1.40 to 2.15, against 1.28 to 1.95 before. The row takes the worse edge, and that is the rising edge, at 1.01 to 2.31 (1.02 to 2.36 before), so the row still misses in 4 of 20 samples. Sample 11 of the previous netlist stopped with "timestep too small" on VDDD at 0.31 us, and its figures before are over the other 19 samples.
