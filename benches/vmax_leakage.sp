@@ -15,11 +15,13 @@ rvddd vddd_src vddd 0.5
 vvout vout 0 0.32
 
 * DRIVER INPUTS, PHASE-2 IDLE
+* DRV_EN rises after the supplies, as the logic's start-up hold has it, because
+* DRV_EN low is what resets the latch that releases P1's pull-up.
 vphd phd 0 0
 vslot1 slot1 0 0
 vslot2 slot2 0 0
-vdrv drv_en 0 pwl(0 0 10n {vddd_low})
-vcs cs_en 0 pwl(0 0 10n {vddd_low})
+vdrv drv_en 0 pwl(0 0 200n 0 210n {vddd_low})
+vcs cs_en 0 pwl(0 0 200n 0 210n {vddd_low})
 
 xdrv vddd vmax 0 vin phd slot1 slot2 drv_en cs_en p1 n1 n2s n2c warvolt_driver
 xpower vin vout 0 vmax p1 n1 n2s n2c warvolt_power
