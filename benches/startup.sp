@@ -9,6 +9,11 @@ Warvolt start-up from enable at 200 uW
 
 .param vdd=1.2 vddd=1.2 vref_level=0.32
 
+* The run at ss_cold stopped with "timestep too small" 4.74 us in, after the
+* start-up, with the drawn pulse generator. A 1 Tohm shunt on every node,
+* 1 pA at 1 V, lets it finish with the same figures.
+.options rshunt=1e12
+
 
 xdut vin vddd 0 vout vref clk en tm_classic tm_drv warvolt
 

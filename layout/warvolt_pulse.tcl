@@ -31,7 +31,7 @@ set devices {
     xs2pw sg13_lv_pmos 0.3 0.13 1 S2 T1 S2P VDDD A 8
     xs2nw sg13_lv_nmos 0.15 0.13 1 S2 T1 S2N VSS A 8
     xs2p sg13_lv_pmos 39.6 0.5 15 S2P PB VDDD VDDD A 9
-    xs2n sg13_lv_nmos 5.58 1 9 S2N NC VSS VSS A 9
+    xs2n sg13_lv_nmos 5.31 1 9 S2N NC VSS VSS A 9
     xsuup sg13_lv_pmos 0.15 20 1 KICK ENB VDDD VDDD B 1
     xsudn sg13_lv_nmos 4 1 4 KICK NB VSS VSS B 1
     xsuen sg13_lv_nmos 0.3 0.13 1 KICK ENB VSS VSS B 1

@@ -94,7 +94,7 @@ xr1n2 r1n S1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.
 xs2p S2P PB VDDD VDDD sg13_lv_pmos w=39.6u l=0.5u ng=15 as=7.92p ad=7.92p ps=48.24u pd=48.24u $ X2 slot, 33 Iref, so that the falling edge ends within 5 ns at ss_cold
 xs2pw S2 T1 S2P VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs2nw S2 T1 S2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xs2n S2N NC VSS VSS sg13_lv_nmos w=5.58u l=1u ng=9 as=1.1532p ad=1.1532p ps=9.92u pd=9.92u $ X1 slot, 9.3 Iref against the wiring, 1.8 times the rising exchange at tt
+xs2n S2N NC VSS VSS sg13_lv_nmos w=5.31u l=1u ng=9 as=1.0974p ad=1.0974p ps=9.62u pd=9.62u $ X1 slot, 8.9 Iref against the wiring, 1.3 times the rising exchange at ss_cold
 xc2 S2 VSS cap_cmim w=1.15u l=1.15u $ as cell 1
 xr2p T2 S2 r2p VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ five times the first cut, to end the falling edge sooner
 xr2p2 r2p S2 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -74,10 +74,10 @@ Four cells are drawn in Magic from the kit's device generators, one Tcl script e
 |---|---|---|---|
 | warvolt_switches | 4506 | 993 fF, fingers merged into the seven devices | every converter and core bench |
 | warvolt_bias_amp | 2785 | 46 fF | every converter and core bench |
-| warvolt_pulse | 13055 | 570 fF | drive_core only |
-| warvolt_driver | 16824 | 840 fF | drive_core only |
+| warvolt_pulse | 3005 | 179 fF | every converter and core bench |
+| warvolt_driver | 4734 | 391 fF | drive_core only |
 
-The first floor plans of the pulse generator and the driver give every device its own guard ring and run every net through channels between rows. That puts 20 to 54 fF on nets that the schematic loads with a few gates, so the extracted pulse generator's edge is about 13 ns at tt (3.0 ns on the schematic), and the extracted driver no longer completes the exchange. The converter's benches therefore simulate these two blocks from their schematics until they are redrawn with shared rings and abutted devices (signoff/pending, item layout).
+The driver and the pulse generator are drawn the way standard cells are: rows of gates, PMOS over NMOS, with shared wells and taps, neighbours joined on Metal1 and the nets between gates on short tracks listed in each script's tables. The pulse generator's delay cells are sized against its drawn wiring, so the converter simulates its extracted netlist, and its schematic alone no longer times correctly at ss_cold (item pulse_schematic in signoff/pending). The extracted driver completes the exchange, but its wiring on the nets that switch only when exchanging costs about 9 points of drive saving against its schematic, so the converter's benches still simulate the driver from its schematic (item layout).
 
 ![Drawn power switches](doc/warvolt_switches.png)
 

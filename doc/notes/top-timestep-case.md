@@ -11,3 +11,7 @@ A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW stopped 4.26 us in
 ## Status
 
 Open. The case stays as a make target outside CI. The comparator's tail is now cut once the latch has decided, which changes every decision's waveform, so the case is worth rerunning after each change to the comparator or the solver settings.
+
+## Start-up at ss_cold
+
+The same kind of stop came back in the startup run at ss_cold once the pulse generator was simulated extracted: "timestep too small" 4.74 us in, after VOUT had settled (CI run on a clean clone at efce791). The deck now carries a 1 Tohm shunt on every node (rshunt), 1 pA at 1 V. A hand rerun of that deck with the shunt finished in 321 s of CPU with the same start-up time (3.081 us), and `signoff sim` gives 3.081 us and no slot overlap at ss_cold.
