@@ -74,10 +74,11 @@ it; "pending" means that run is not in CI yet and stands in signoff/pending.
        PMOS alone. A replica held at mid-rail alone over-tracked at
        ss_cold, and the earlier NMOS string stopped tracking once X1
        became a PMOS.
-     - Rows slot_margin (drive bench: 1.44 / 1.32 / 1.70 at tt / ss_cold
-       / ff_hot in CI), edge_time (pulse bench) and slot_margin_mismatch
-       (core_edges bench, missed, see signoff/pending); the crossings are
-       recorded in the document "Crossings" (make crossings).
+     - Rows slot_margin (drive bench, worse of the two edges),
+       edge_time (pulse bench) and slot_margin_mismatch (core_edges
+       bench), with the figures of the last CI run in the README; the
+       crossings are recorded in the document "Crossings" (make
+       crossings).
    * - R8
      - Nine regulation runs of 12 CPU minutes do not fit the 30 minute CI
        aim, and a window not aligned to packets is off by about 6%.
@@ -169,21 +170,22 @@ signoff/pending with its figure.
      - high
      - Fixed. The loop amplifier is its own leaf, warvolt_bias_amp, and the
        bias_loop bench breaks the loop at its output by Middlebrook's double
-       injection: 70.3 / 64.0 / 78.6 degrees at tt / ss_cold / ff_hot
-       with the amplifier drawn and extracted and the PMOS replica (CI run
-       on a clean clone).
+       injection: 70.5 / 63.9 / 79.0 degrees at tt / ss_cold / ff_hot
+       with the amplifier and the pulse generator drawn and extracted (CI
+       run on a clean clone at 9e61735).
      - Row bias_loop_stability at every corner.
    * - D4
      - At ss_cold the X1 exchange takes 2.5 ns against a 1.9 ns slot
        (margin 0.76).
      - medium
-     - Fixed at the corners. The four starving devices are sized apart,
-       and the replica copies X1's PMOS, so the slot tracks the exchange:
-       1.44 / 1.32 / 1.70 at tt / ss_cold / ff_hot with the edge at 3.03 /
-       4.79 / 2.63 ns (CI run on a clean clone). Under mismatch the slot
-       spreads too far (0.99 to 1.97 over 20 samples at tt).
-     - Rows slot_margin and edge_time at every corner; row
-       slot_margin_mismatch, pending.
+     - Fixed. The four starving devices are sized apart, the replica
+       copies X1's PMOS, and the delay cells are sized against the drawn
+       pulse generator's wiring, so the slot tracks the exchange on both
+       edges at every corner and over 20 mismatch samples at tt (figures
+       of the last CI run in the README; note "Pulse generator: the rising
+       X1 slot short at ss_cold").
+     - Rows slot_margin, edge_time, slot_margin_mismatch and
+       edge_time_mismatch, with the pulse generator extracted.
    * - D5
      - SLOT1 and SLOT2 cross over at every slot boundary, 2.0 ns in all at
        ff_hot during start-up.
@@ -221,8 +223,9 @@ signoff/pending with its figure.
      - high
      - Fixed. The decode is custom (fewer device evaluations), the
        extracted switches are merged back into seven devices, and the
-       start-up run ends at 5.2 us. CI took 141 CPU-minutes and 1186 s on
-       8 cores, with no run over 613 s.
+       start-up run ends at 5.2 us. CI took 145 CPU-minutes and 1201 s on
+       8 cores, with no run over 646 s, with the pulse generator
+       extracted (CI run at 9e61735).
      - CPU time printed by .ci/run; per-bench times in the README.
    * - D10
      - A regulation run at tt with VIN 1.08 V, VDDD 1.2 V and 200 uW
@@ -234,7 +237,10 @@ signoff/pending with its figure.
        stop is not reproduced and its cause is not found. Stops of the same
        kind came back at reltol=1e-3 in two core_edges mismatch samples and
        in the capability run at ff_hot, during the bias start, so those
-       decks run at reltol=1e-4 like the drive decks.
+       decks run at reltol=1e-4 like the drive decks. The startup run at
+       ss_cold stopped the same way once the pulse generator was
+       simulated extracted, and its deck now carries a 1 Tohm shunt on
+       every node.
      - make timestep-case; item timestep_case in signoff/pending.
    * - E1
      - X1 sized for the slot margin at ss_cold needs more gate energy than

@@ -35,36 +35,36 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-22 (.ci/run), at the commit that shares the layout scripts' helpers. The seven switches and the loop amplifier are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and every other block from its schematic, which is what "extracted switches" means below. The drivers and the pulse generator are drawn as well, but their first layouts miss their timing, so only the driver core's own configuration simulates them extracted (last row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-23 (.ci/run at commit 9e61735). The seven switches, the loop amplifier and the pulse generator are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and the driver and the comparator from their schematics. The driver is drawn too, and only the driver core's own configuration simulates it extracted (last drive row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.321 / 0.320 | 0.326 / 0.324 / 0.323 |
-| Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.4 | 11.1 |
-| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 62.7 | 65.5 | 50.8 |
+| Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.4 | 11.2 |
+| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 62.3 | 66.0 | 50.5 |
 | Start-up from EN at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
 | No-load input current (uA) | at most 30 at tt | 15.4 | | |
-| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 25.1 | 24.1 | 24.4 |
-| Drive saving of the core alone, drive_core, drivers and pulse generator drawn and extracted (%) | at least 28; stretch 38 | 3.7 | -2.1 | 4.7 |
-| Bias start-up from a VDDD ramp (ns) | at most 2000 | 630 | 828 | 603 |
-| Bias loop phase margin, amplifier extracted (degrees) | at least 45 | 70.3 | 64.0 | 78.6 |
+| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 23.5 | 22.2 | 22.8 |
+| Drive saving of the core alone, drive_core, all four cells drawn and extracted (%) | at least 28; stretch 38 | 16.5 | 13.9 | 16.7 |
+| Bias start-up from a VDDD ramp (ns) | at most 2000 | 671 | 882 | 582 |
+| Bias loop phase margin, amplifier and pulse generator extracted (degrees) | at least 45 | 70.5 | 63.9 | 79.0 |
 | CDEC, lowest at 0.30 to 0.35 V, -40 to 105 C (nF) | at least 4.5 | 5.14 | 4.73 | 5.45 |
 | Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.79 | 0.87 | 2.43 |
-| S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 40.9 |
+| S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 41.0 |
 | S1 current with VDDD 0.24 V below VIN (uA) | at most 6 | 0.005 | 0.000002 | 1.02 |
-| X1 slot over exchange time | at least 1.25 | 1.44 | 1.32 | 1.70 |
-| Phase edge to end of slot 2 (ns) | at most 5 | 3.03 | 4.79 | 2.63 |
+| X1 slot over exchange time, worse edge | at least 1.25 | 1.64 | 1.31 | 1.89 |
+| Phase edge to end of slot 2 (ns) | at most 5 | 3.37 | 4.90 | 3.34 |
 | Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 0 |
 | Comparator errors at 1 mV | 0 | 0 | 0 | 0 |
 | Comparator offset, sigma of 12 mismatch samples (mV) | at most 2.5 at tt | 1.79 | | |
-| N1 guard trip, 20 mismatch samples (V) | at most 0.1 at tt | 0.348 to 0.363 | | |
-| N2C guard trip, 20 mismatch samples (V) | at most 0.5 at tt | 0.478 to 0.494 | | |
-| X1 slot over exchange time on the worse edge, 20 mismatch samples | at least 1.25 at tt | 0.99 to 1.97 | | |
-| Phase edge to end of slot 2 on the slower edge, 20 mismatch samples (ns) | at most 5 at tt | 2.66 to 3.75 | | |
+| N1 guard trip, 20 mismatch samples (V) | at most 0.1 at tt | 0.039 to 0.057 | | |
+| N2C guard trip, 20 mismatch samples (V) | at most 0.5 at tt | 0.456 to 0.470 | | |
+| X1 slot over exchange time on the worse edge, 20 mismatch samples | at least 1.25 at tt | 1.48 to 1.99 | | |
+| Phase edge to end of slot 2 on the slower edge, 20 mismatch samples (ns) | at most 5 at tt | 3.04 to 4.48 | | |
 
-Rows that are missed (drive saving on the converter and on the drawn core, the slot margin under mismatch, the N1 guard's trip point) stand in signoff/pending with their reasons.
+The drive saving is missed on the converter and on the drawn core, and both stand in signoff/pending with their reasons. The drawn pulse generator spends 0.44 pJ a phase cycle at tt in both modes, which took about 1.5 points off the converter's saving, and the drawn driver's wiring takes about 9 points more on the core (item layout).
 
-The drive and drive_core decks run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches"). The core_edges and capability decks run at reltol=1e-4 too, because at 1e-3 some of their runs stopped with "timestep too small". The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, same run).
+The drive, drive_core and core_edges decks and the capability deck run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches") and some runs stopped with "timestep too small". The startup deck carries a 1 Tohm shunt on every node for the same kind of stop (note on the timestep case). The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, schematic, its last change on 2026-12-22).
 
 ### Layout
 
@@ -89,22 +89,23 @@ The pictures are drawn by `make picture` from the built GDS files.
 
 ### Simulation time
 
-In the CI run above, `make test` took 1186 s of wall time on 8 cores and 8454 s of CPU (141 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
+In the CI run above, `make test` took 1201 s of wall time on 8 cores and 8716 s of CPU (145 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time:
 
 | Bench | Runs | Time of one run (s) |
 |---|---|---|
-| regulation | 9 (3 loads at 3 corners) | 199 to 613; 20 uW at ff_hot is the longest |
-| capability | 3 | 325 to 416 |
-| drive | 3 | 321 to 404 |
-| startup | 3 | 249 to 406 |
-| noload | 1 | 139 |
-| drive_core | 3 | 110 to 127 |
-| comp_offset | 12 mismatch samples | 67 to 84 each |
-| comparator | 3 | 59 to 61 |
-| bias_start | 3 | 49 to 60 |
-| core_edges | 20 mismatch samples | 19 to 21 each |
-| guard_trip | 20 mismatch samples | 9 to 13 each |
-| pulse, vmax_leakage, cdec_cv, bias_loop | 3 each | under 40 |
+| regulation | 9 (3 loads at 3 corners) | 197 to 646; 20 uW is the longest |
+| capability | 3 | 378 to 437 |
+| drive | 3 | 328 to 397 |
+| startup | 3 | 262 to 362 |
+| noload | 1 | 167 |
+| drive_core | 3 | 86 to 104 |
+| comp_offset | 12 mismatch samples | 76 to 90 each |
+| comparator | 3 | 65 to 66 |
+| bias_start | 3 | 52 to 72 |
+| pulse | 3 | 37 to 41 |
+| core_edges | 20 mismatch samples | 21 to 27 each |
+| guard_trip | 20 mismatch samples | 9 to 15 each |
+| vmax_leakage, cdec_cv, bias_loop | 3 each | under 10 |
 
 No run comes near the 15 CPU-minute limit. The guard detectors and the core edges have 20 mismatch samples each, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch rows together stay near 25 CPU-minutes.
 
