@@ -141,7 +141,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 | spice/ | one subcircuit per block, and the levels that join them: warvolt (top), warvolt_power (switches, capacitors, CDEC), warvolt_edge (delay line and its bias amplifier) |
 | rtl/warvolt_logic.sv | regulation logic |
 | layout/ | Magic scripts of the drawn cells (switches, driver, pulse generator, loop amplifier) and of one MIM unit, with the helpers they share |
-| benches/ | ngspice decks, named as the rows name them |
+| benches/ | ngspice decks, named as the rows name them, and the files they share (sources, controls and the measure of X1's exchange against its slots) |
 | scripts/packet_window.tcl | regulation figures over whole packet periods |
 | scripts/merge_fingers.tcl | merges the extracted fingers of each switch, and of the pulse generator's devices, back into the schematic's devices (make extracted) |
 | scripts/mim_unit_parasitics.tcl | plate capacitance of the extracted MIM unit (make mim_unit) |
