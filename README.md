@@ -62,7 +62,7 @@ The figures below come from `make test` in a clean clone with an empty HOME on 2
 | X1 slot over exchange time on the worse edge, 20 mismatch samples | at least 1.25 at tt | 1.48 to 1.99 | | |
 | Phase edge to end of slot 2 on the slower edge, 20 mismatch samples (ns) | at most 5 at tt | 3.04 to 4.48 | | |
 
-The drive saving is missed on the converter and on the drawn core, and both stand in signoff/pending with their reasons. The drawn pulse generator spends 0.44 pJ a phase cycle at tt in both modes, which took about 1.5 points off the converter's saving, and the drawn driver's wiring takes about 9 points more on the core (item layout).
+The drive saving is missed on the converter and on the drawn core, and both stand in signoff/pending with their reasons. The drawn pulse generator spends 0.44 pJ a phase cycle at tt in both modes (pulse bench, extracted, signoff sim), and the converter's saving at tt fell from 25.1% with its schematic (CI run of 2026-12-22) to 23.5% (the run above). On the core the drawn driver saves 17.3% at tt against 26.2% with its schematic, with the pulse generator from its schematic (drive_core, signoff sim on a copy of the core configuration, item layout).
 
 The drive, drive_core and core_edges decks and the capability deck run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches") and some runs stopped with "timestep too small". The startup deck carries a 1 Tohm shunt on every node for the same kind of stop (note on the timestep case). The efficiency figures count VIN and VDDD power and an estimate of the logic's power from the typical Liberty, because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, schematic, its last change on 2026-12-22).
 
@@ -77,7 +77,7 @@ Four cells are drawn in Magic from the kit's device generators, one Tcl script e
 | warvolt_pulse | 3005 | 179 fF | every converter and core bench |
 | warvolt_driver | 4734 | 391 fF | drive_core only |
 
-The driver and the pulse generator are drawn the way standard cells are: rows of gates, PMOS over NMOS, with shared wells and taps, neighbours joined on Metal1 and the nets between gates on short tracks listed in each script's tables. The pulse generator's delay cells are sized against its drawn wiring, so the converter simulates its extracted netlist, and its schematic alone no longer times correctly at ss_cold (item pulse_schematic in signoff/pending). The extracted driver completes the exchange, but its wiring on the nets that switch only when exchanging costs about 9 points of drive saving against its schematic, so the converter's benches still simulate the driver from its schematic (item layout).
+The driver and the pulse generator are drawn the way standard cells are: rows of gates, PMOS over NMOS, with shared wells and taps, neighbours joined on Metal1 and the nets between gates on short tracks listed in each script's tables. The pulse generator's delay cells are sized against its drawn wiring, so the converter simulates its extracted netlist, and its schematic alone no longer times correctly at ss_cold (item pulse_schematic in signoff/pending). The extracted driver completes the exchange, but its wiring on the nets that switch only when exchanging costs about 9 points of drive saving against its schematic at tt (17.3% against 26.2%, drive_core with the pulse generator from its schematic, signoff sim), so the converter's benches still simulate the driver from its schematic (item layout).
 
 ![Drawn power switches](doc/warvolt_switches.png)
 
