@@ -128,9 +128,9 @@ Review of the first circuit
 
 The first circuit was read as netlists and waveforms, with the driver bench
 rerun at tt and the whole of CI rerun on a clean clone. Its findings are D1
-to D10. A second reading of the revised plan, by hand calculation, added E1
-to E5. Most of these are still open; each open one stands in
-signoff/pending with its figure.
+to D10; D11 came later, from the drawn driver. A second reading of the
+revised plan, by hand calculation, added E1 to E5. Most of these are still
+open; each open one stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,12 @@ signoff/pending with its figure.
        simulated extracted, and its deck now carries a 1 Tohm shunt on
        every node.
      - make timestep-case; item timestep_case in signoff/pending.
+   * - D11
+     - Drawn driver at ss_cold_vddd_high: the h latch is not set in the
+       0.41 ns slot 2, so P1 stays low through phase 2.
+     - high
+     - Fixed. Set path 2 um, h inverter doubled.
+     - Configuration warvolt_drawn, rows gate_rails and h_latch.
    * - E1
      - X1 sized for the slot margin at ss_cold needs more gate energy than
        the first budget booked.

@@ -77,7 +77,7 @@ set devices {
     xn1dn       n 0.4  0.13 1  VSS       n1_pd_b   n1_pd     VSS
 
     xgate_bp1   p 0.6  0.13 1  VDDD      SLOT2     xgate_b_1 VDDD
-    xgate_bn1   n 0.3  0.13 1  VSS       SLOT2     gate_b    VSS
+    xgate_bn1   n 1    0.13 2  VSS       SLOT2     gate_b    VSS
     xgate_bp2   p 0.6  0.13 1  xgate_b_1 ex_b      gate_b    VDDD
     xgate_bn2   n 0.3  0.13 1  gate_b    ex_b      VSS       VSS
     xgatep      p 0.45 0.13 1  VDDD      gate_b    gate      VDDD
@@ -85,16 +85,16 @@ set devices {
 
     xhkp1       p 0.3  0.13 1  VDDD      h         h_b_4     VDDD
     xhkn2       n 0.3  0.13 1  VSS       h         h_b_5     VSS
-    xhbp2       p 0.45 0.13 1  h_b_1     gate_b    h_b       VDDD
+    xhbp2       p 2    0.13 2  h_b_1     gate_b    h_b       VDDD
     xhkn1       n 0.3  0.13 1  h_b_5     gate_b    h_b       VSS
     xhkp2       p 0.3  0.13 1  h_b       gate      h_b_4     VDDD
     xhbn1       n 0.6  0.13 1  h_b       gate      h_b_2     VSS
-    xhbp1       p 0.45 0.13 1  h_b_1     PHD       VDDD      VDDD
+    xhbp1       p 2    0.13 2  VDDD      PHD       h_b_1     VDDD
     xhbn2       n 0.6  0.13 1  h_b_2     PHD       h_b_3     VSS
     xhbp3       p 0.3  0.13 1  VDDD      DRV_EN    h_b       VDDD
     xhbn3       n 0.6  0.13 1  h_b_3     DRV_EN    VSS       VSS
-    xhp         p 0.45 0.13 1  VDDD      h_b       h         VDDD
-    xhn         n 0.3  0.13 1  VSS       h_b       h         VSS
+    xhp         p 0.9  0.13 1  VDDD      h_b       h         VDDD
+    xhn         n 0.6  0.13 1  VSS       h_b       h         VSS
     xn2sdp1     p 0.6  0.13 1  VDDD      h_b       n2s_pd    VDDD
     xn2sdn1     n 0.6  0.13 1  n2s_pd    h_b       xn2sd_1   VSS
     xn2sdp2     p 0.6  0.13 1  n2s_pd    DRV_EN    VDDD      VDDD
@@ -284,7 +284,7 @@ set tracks {
     h_b        latch     2
     SLOT2      latch     3
     ls1_b      latch     3
-    n2s_pd     latch     4
+    n2s_pd     latch     7
     gate_b     latch     4
     ls1_a      latch     4
     gate       latch     5
@@ -330,7 +330,7 @@ set risers {
     n1_pd      xn1dn     -0.05 {finals decode}
     n2s_pu_b   xn2sun1   -0.26 {finals decode}
     ph_n       xn1dbn2   0.00  {finals decode}
-    PHD        xhbn2     0.00  {finals decode latch exchange}
+    PHD        xhbn2     0.31  {finals decode latch exchange}
     SLOT1      xx1bn3    -0.31 {decode exchange}
     SLOT2      xx1bn5    0.00  {decode latch exchange}
     x2_arm     xdn2n1    0.25  {finals decode}

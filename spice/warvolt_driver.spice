@@ -92,12 +92,12 @@ xn1dn n1_pd n1_pd_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p
 * falling edge, where both change at once.
 xgate_bp1 xgate_b_1 SLOT2 VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgate_bp2 gate_b ex_b xgate_b_1 VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xgate_bn1 gate_b SLOT2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgate_bn1 gate_b SLOT2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ opens the set path early in the short falling-edge slot 2
 xgate_bn2 gate_b ex_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgatep gate gate_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xgaten gate gate_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhbp1 h_b_1 PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xhbp2 h_b gate_b h_b_1 VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xhbp1 h_b_1 PHD VDDD_DEC VDDD_DEC sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 um: sets h in the falling edge's slot 2, 0.41 ns at ss, -40 C, VDDD 1.32 V
+xhbp2 h_b gate_b h_b_1 VDDD_DEC sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ as xhbp1, in series with it
 xhbp3 h_b DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds h low while the drivers are off
 xhbn1 h_b gate h_b_2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.6 um against the drawn h_b wiring
 xhbn2 h_b_2 PHD h_b_3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.6 um against the drawn h_b wiring
@@ -110,8 +110,8 @@ xn2sdp1 n2s_pd h_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p 
 xn2sdp2 n2s_pd DRV_EN VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn2sdn1 n2s_pd h_b xn2sd_1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn2sdn2 xn2sd_1 DRV_EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xhp h h_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xhn h h_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhp h h_b VDDD_DEC VDDD_DEC sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ h follows h_b inside slot 2, against its drawn wiring
+xhn h h_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xhp
 
 * LEVEL SHIFTERS TO VMAX
 * P1 and X1's PMOS must turn fully off at VMAX, which can exceed VDDD.

@@ -35,7 +35,7 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-23 (.ci/run at commit 24bf2ba). The seven switches, the loop amplifier and the pulse generator are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and the driver and the comparator from their schematics. The driver is drawn too, and only the driver core's own configuration simulates it extracted (the drive_core row). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives. The datasheet, doc/datasheet.md, gives the same figures with the curves and the tester procedure for TM_DRV.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-23 (.ci/run at commit 24bf2ba). The seven switches, the loop amplifier and the pulse generator are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and the driver and the comparator from their schematics. The driver is drawn too. The driver core's configuration simulates it extracted at these three corners (the drive_core row), and the configuration warvolt_drawn in the core and in the whole converter at more crossings (Drawn driver, below). The chip has the drawn driver, which the converter benches of this table do not simulate: with it the efficiency at 100 uW at ss_cold is lower than the figure here (62.8% against 64.9%), and the TM_DRV saving that a tester reads is below this table's drive saving row and close to the drive_core row (16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot; `signoff sim signoff/warvolt_drawn.toml regulation --at pload=100u` and `drive` at the three corners on 2026-12-23). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives. The datasheet, doc/datasheet.md, gives the same figures with the curves and the tester procedure for TM_DRV.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -68,6 +68,24 @@ The figures below come from `make test` in a clean clone with an empty HOME on 2
 The drive saving is missed on the converter and on the drawn core, and both stand in signoff/pending with their reasons. The efficiency at 100 uW misses its 62% stretch at tt, because the logic's energy now comes from its routed netlist (92.6 fJ a clock, 64.1 fJ a PH edge, about 5 uW at tt), where the benches used to take 36 fJ a clock from the typical Liberty. With VIN equal to VDDD, which every locked corner has, the VMAX selector rests at its balance point and draws about 13 uA more at ff_hot than with unequal supplies (item vmax_selector_current).
 
 The drive, drive_core and core_edges decks and the capability deck run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches") and some runs stopped with "timestep too small". The startup deck carries a 1 Tohm shunt on every node for the same kind of stop (note on the timestep case). The efficiency figures count VIN and VDDD power and the logic's power, which the decks add because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, schematic, in the same run).
+
+### Drawn driver
+
+The configuration signoff/warvolt_drawn.toml runs the drawn and extracted driver where the locked corners do not reach it: at tt, ss_cold and ff_hot and at the three crossings of the document "Crossings" where VIN and VDDD differ or both are high at -40 C (ss_cold_vddd_high, ss_cold_high_supply, ff_hot_vddd_low), and over 12 mismatch samples at tt. Its limits are the project's own. The gate_rails bench runs the pulse generator, the drawn driver and the switches with the top level's logic output cells, VIN at the corner's value and VOUT held at 0.32 V, for ten phase cycles after the start-up hold. rail_pct is the lowest of the four gate nets 1 ns before each PH edge, as a percentage of the way to its rail. h_miss_pct is the distance of the latched phase h, which releases P1's pull-up and holds N2S's pull-down, from its new level where slot 2 ends, as a percentage of VDDD. h_flip_pct, printed only, is the time from slot 2 rising to h crossing mid-rail as a percentage of the slot's width. The converter rows take the specification's VOUT, efficiency and start-up limits with the drawn driver at ss_cold_vddd_high (VIN 1.08 V, VDDD 1.32 V, ss, -40 C), where the high VDDD makes slot 2 of the falling edge short (0.40 ns at the driver, as at ss_cold_high_supply) while the transistors are slow.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_cold_vddd_high | ss_cold_high_supply | ff_hot_vddd_low |
+|---|---|---|---|---|---|---|---|
+| Gate nets at their rails, lowest (%) | at least 95 | 99.996 | 99.985 | 99.994 | 99.999 | 99.999 | 99.989 |
+| h from its level where slot 2 ends (% of VDDD) | at most 10 | 0.07 | 0.33 | 0.09 | 0.25 | 0.42 | 0.08 |
+| h crossing mid-rail, into slot 2 (%) | | 54.0 | 64.6 | 42.7 | 62.9 | 64.5 | 42.9 |
+| Gate nets at their rails, 12 mismatch samples at tt (%) | at least 95 | 99.996 to 99.997 | | | | | |
+| h where slot 2 ends, 12 mismatch samples at tt (% of VDDD) | at most 10 | 0.02 to 0.56 | | | | | |
+| h crossing mid-rail, 12 mismatch samples at tt (%) | | 47.8 to 73.0 | | | | | |
+| VOUT mean, 100 / 200 uW, converter (V) | 0.295 to 0.345 | | | | 0.321 / 0.319 | | |
+| Efficiency at 100 uW, converter (%) | at least 45 | | | | 56.2 | | |
+| Start-up from EN at 200 uW, converter (us) | at most 8 | | | | 3.04 | | |
+
+The figures come from `signoff run signoff/warvolt_drawn.toml` on 2026-12-23, which gave SIGNOFF PASS. As first drawn, the latch's set path (two 0.45 um PMOS in series) did not set h inside the 0.41 ns slot 2 of the falling edge against the drawn h_b wiring: P1 stayed low through phase 2 at ss_cold and at both ss crossings and on 2 of 12 mismatch samples at tt, and the converter at ss_cold_vddd_high gave 0.227 V at 100 uW and did not start. The set path is now 2 um (note "Drivers: the drawn h latch was not set inside the falling edge's slot 2").
 
 ### Model
 
@@ -105,9 +123,9 @@ Four cells are drawn in Magic from the kit's device generators, one Tcl script e
 | warvolt_switches | 4506 | 993 fF, fingers merged into the seven devices | every converter and core bench |
 | warvolt_bias_amp | 2785 | 46 fF | every converter and core bench |
 | warvolt_pulse | 3005 | 179 fF | every converter and core bench |
-| warvolt_driver | 4734 | 391 fF | drive_core only |
+| warvolt_driver | 4734 | 393 fF | drive_core and every bench of warvolt_drawn |
 
-The driver and the pulse generator are drawn the way standard cells are: rows of gates, PMOS over NMOS, with shared wells and taps, neighbours joined on Metal1 and the nets between gates on short tracks listed in each script's tables. The pulse generator's delay cells are sized against its drawn wiring, so the converter simulates its extracted netlist, and its schematic alone no longer times correctly at ss_cold (item pulse_schematic in signoff/pending). The extracted driver completes the exchange, but its wiring on the nets that switch only when exchanging costs about 9 points of drive saving against its schematic at tt (17.3% against 26.2%, drive_core with the pulse generator from its schematic, signoff sim), so the converter's benches still simulate the driver from its schematic (item layout).
+The driver and the pulse generator are drawn the way standard cells are: rows of gates, PMOS over NMOS, with shared wells and taps, neighbours joined on Metal1 and the nets between gates on short tracks listed in each script's tables. The pulse generator's delay cells are sized against its drawn wiring, so the converter simulates its extracted netlist, and its schematic alone no longer times correctly at ss_cold (item pulse_schematic in signoff/pending). The extracted driver completes the exchange, but its wiring on the nets that switch only when exchanging costs about 9 points of drive saving against its schematic at tt (17.3% against 26.2%, drive_core with the pulse generator from its schematic, signoff sim), so the converter's configuration still simulates the driver from its schematic (item layout), and warvolt_drawn runs the converter with the drawn driver at one crossing.
 
 ![Drawn power switches](doc/warvolt_switches.png)
 
@@ -206,7 +224,7 @@ Other targets run outside CI:
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, which judges every figure against the locked limits: signoff/warvolt.limits.toml for the converter and signoff/warvolt_core.limits.toml for the driver core (pulse generator, drivers and switches), whose one row is the drive saving on the core alone. It also runs the layout checks of the drawn cells (DRC, LVS, extraction) and the planted faults in tests/faults/: a P1 pull-up on VDDD, caught by the S1 leakage row, S2 drawn with its well on VMAX, caught by LVS, a fire condition in the logic that forgets phase 2, caught by the logic bench, and C1's bottom-plate parasitic typed ten times too large, which the model reads and the row model_efficiency_floor catches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
+The project needs the `signoff` command of this machine, which judges every figure against the locked limits: signoff/warvolt.limits.toml for the converter and signoff/warvolt_core.limits.toml for the driver core (pulse generator, drivers and switches), whose one row is the drive saving on the core alone. The third configuration, signoff/warvolt_drawn.toml, holds the drawn driver to the project's own limits (Drawn driver, above). It also runs the layout checks of the drawn cells (DRC, LVS, extraction) and the planted faults in tests/faults/: a P1 pull-up on VDDD, caught by the S1 leakage row, S2 drawn with its well on VMAX, caught by LVS, a fire condition in the logic that forgets phase 2, caught by the logic bench, and C1's bottom-plate parasitic typed ten times too large, which the model reads and the row model_efficiency_floor catches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
 
 ## Files
 
@@ -228,7 +246,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 | scripts/mim_unit_parasitics.tcl | plate capacitance of the extracted MIM unit (make mim_unit) |
 | scripts/crossings.tcl | block benches at the crossings, written to doc/crossings.md (make crossings) |
 | tests/ | tests of the measurement script and of the model's parameters, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core, crossings/ for the runs outside CI), locked limits and open items |
+| signoff/ | sign-off configurations (warvolt for the converter, warvolt_core for the driver core, warvolt_drawn for the drawn driver at crossings and over mismatch, crossings/ for the runs outside CI), locked limits and open items |
 | doc/design_review.rst | review findings and the runs that cover them |
 | doc/notes/ | design failures met on the way, with cause and fix |
 | doc/warvolt_*.png | the drawn switches, pulse generator and driver (make picture) |

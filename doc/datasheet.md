@@ -54,7 +54,7 @@ The figures below are judged at three corners of process, supply and temperature
 
 ## Electrical characteristics
 
-Unless noted, the figures come from .ci/run on a clean clone at commit 24bf2ba (signoff run). Source T is the whole converter on transistors, with the switches, the pulse generator and the loop amplifier simulated from their extracted layouts and the driver and the comparator from their schematics. E is the driver core (pulse generator, driver and switches) wholly drawn and extracted. X is a block bench with its extracted layouts, S a block bench on the schematic, and M the real-number model.
+Unless noted, the figures come from .ci/run on a clean clone at commit 24bf2ba (signoff run). Source T is the whole converter on transistors, with the switches, the pulse generator and the loop amplifier simulated from their extracted layouts and the driver and the comparator from their schematics. The chip has the drawn driver, which the T benches do not simulate. With it the efficiency at ss_cold is lower than the T figure, and the TM_DRV saving that a tester reads is below the T row and close to the E row (62.8% at 100 uW at ss_cold, and a saving of 16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot, from signoff sim of the configuration warvolt_drawn's regulation and drive benches on 2026-12-23). E is the driver core (pulse generator, driver and switches) wholly drawn and extracted. X is a block bench with its extracted layouts, S a block bench on the schematic, and M the real-number model.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -92,6 +92,8 @@ Unless noted, the figures come from .ci/run on a clean clone at commit 24bf2ba (
 
 The drive saving misses the specification's 28% on the converter and on the drawn core. The gate nets give back about 40% of their energy with two exchange slots an edge, because N2C is driven classically on both edges, and the pulse generator, the logic and the drawn driver's wiring add to both modes. The efficiency meets its limits at every corner and misses the 62% stretch at tt.
 
+The drawn driver is also judged at the crossings of supply and temperature, in the driver core and in the converter (configuration warvolt_drawn, signoff run on 2026-12-23, SIGNOFF PASS). Its gate nets end every phase within 0.02% of their rails at tt, ss_cold, ff_hot and the crossings ss_cold_vddd_high, ss_cold_high_supply and ff_hot_vddd_low, and on 12 mismatch samples at tt; the latch that releases P1's pull-up settles within 0.6% of VDDD before slot 2 ends. With the drawn driver at ss_cold_vddd_high (VIN 1.08 V, VDDD 1.32 V, slow, -40 C) the converter gives a VOUT mean of 0.321 / 0.319 V at 100 / 200 uW, 56.2% efficiency at 100 uW and a start-up of 3.04 us at 200 uW.
+
 The comparator noise comes from bench comp_noise (signoff sim, not run in CI, since no row reads it). ngspice has no periodic noise analysis, so the bench holds the latch at the start of an evaluation, takes the input-referred density of the pair at that point, and integrates it up to 1/(2 t_int), with t_int the integration time from a transient (0.86 ns at tt). The figure is an estimate. It is larger than the 1 mV overdrive of the error row, whose transient runs are noiseless, so decisions that close to the threshold are not guaranteed in silicon.
 
 The model agrees with the transistors within 1 point of efficiency at 20 and 100 uW at all three corners, and at 200 uW within 0.4 points at tt, 3.4 points (high) at ss_cold and 1.7 points (low) at ff_hot (make model-sweeps at 76b22fe, recorded in doc/model_sweeps.md, against the CI run above). Its TM_DRV energy per phase cycle is within 2.5% of the transistors' at each corner.
@@ -116,14 +118,14 @@ VDDD energy per phase cycle in TM_DRV with VIN at 0 V, with TM_CLASSIC set (clas
 
 ## Layout
 
-The seven power switches, the drivers, the edge-pulse generator and the loop amplifier of its bias are drawn in Magic from the kit's device generators, one Tcl script a block in layout/. They pass the kit's DRC deck with no violation and match their schematics in LVS. The switches, the pulse generator and the loop amplifier are simulated from their extracted layouts in every converter bench; the driver is extracted only in the driver core's own bench, because its drawn wiring still costs about nine points of drive saving.
+The seven power switches, the drivers, the edge-pulse generator and the loop amplifier of its bias are drawn in Magic from the kit's device generators, one Tcl script a block in layout/. They pass the kit's DRC deck with no violation and match their schematics in LVS. The switches, the pulse generator and the loop amplifier are simulated from their extracted layouts in every converter bench; the driver is extracted in the driver core's own bench and in the configuration warvolt_drawn, not in the converter's benches of the table above, because its drawn wiring still costs about nine points of drive saving on the core.
 
 | Cell | Area (um2) | Extracted wiring |
 |---|---|---|
 | Power switches | 4506 | 993 fF |
 | Loop amplifier | 2785 | 46 fF |
 | Edge-pulse generator | 3005 | 179 fF |
-| Drivers | 4734 | 391 fF |
+| Drivers | 4734 | 393 fF |
 
 ![Drawn power switches](warvolt_switches.png)
 
@@ -146,6 +148,6 @@ The drive saving is the ratio of two VDDD currents read in TM_DRV, with the exch
 3. Pull VIN to 0 V within the first 2 us after EN, before the hold ends, and keep it there. The phases start toggling once the hold is over.
 4. Wait at least 1 us after the hold for VDDD to settle, then read the mean VDDD current I_classic over at least 10,000 clocks.
 5. Clear TM_CLASSIC, wait at least 1 us, and read the mean VDDD current I_exchange over the same number of clocks.
-6. The energy per phase cycle is E = VDDD x I x 40 ns in each mode, and the saving is 1 - I_exchange / I_classic. The specification's limit is a saving of at least 28% at every supply and temperature. The mean VDDD current in either mode includes the logic and the input buffers, which draw the same in both.
+6. The energy per phase cycle is E = VDDD x I x 40 ns in each mode, and the saving is 1 - I_exchange / I_classic. The specification's limit is a saving of at least 28% at every supply and temperature. The mean VDDD current in either mode includes the logic and the input buffers, which draw the same in both. On the chip this reading belongs to the drawn driver, so it compares with the E row rather than the T row.
 
 Both readings share the supply level and the temperature, so the ratio needs no absolute calibration of the current meter.
