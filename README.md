@@ -35,24 +35,24 @@ The top level, spice/warvolt.spice, joins the blocks and runs the logic in ngspi
 
 ## Results
 
-The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-23 (.ci/run at commit 24bf2ba). The seven switches, the loop amplifier and the pulse generator are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and the driver and the comparator from their schematics. The driver is drawn too. The driver core's configuration simulates it extracted at these three corners (the drive_core row), and the configuration warvolt_drawn in the core and in the whole converter at more crossings (Drawn driver, below). The chip has the drawn driver, which the converter benches of this table do not simulate: with it the efficiency at 100 uW at ss_cold is lower than the figure here (62.8% against 64.9%), and the TM_DRV saving that a tester reads is below this table's drive saving row and close to the drive_core row (16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot; `signoff sim signoff/warvolt_drawn.toml regulation --at pload=100u` and `drive` at the three corners on 2026-12-23). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives. The datasheet, doc/datasheet.md, gives the same figures with the curves and the tester procedure for TM_DRV.
+The figures below come from `make test` in a clean clone with an empty HOME on 2026-12-24 (.ci/run at commit dcb4621). The seven switches, the loop amplifier and the pulse generator are simulated from their extracted layouts (capacitance only, the switches' fingers merged), and the driver and the comparator from their schematics. The driver is drawn too. The driver core's configuration simulates it extracted at these three corners (the drive_core row), and the configuration warvolt_drawn in the core and in the whole converter at more crossings (Drawn driver, below). The chip has the drawn driver, which the converter benches of this table do not simulate: with it the efficiency at 100 uW at ss_cold is lower than the figure here (62.8% against 64.8%), and the TM_DRV saving that a tester reads is below this table's drive saving row and close to the drive_core row (16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot; `signoff sim signoff/warvolt_drawn.toml regulation --at pload=100u` and `drive` at the three corners on 2026-12-23). tt is typical at 1.2 V and 27 C, ss_cold is slow at 1.08 V and -40 C with wcs passives, ff_hot is fast at 1.32 V and 105 C with bcs passives. The datasheet, doc/datasheet.md, gives the same figures with the curves and the tester procedure for TM_DRV.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VOUT mean, 20 / 100 / 200 uW (V) | 0.295 to 0.345 | 0.324 / 0.323 / 0.321 | 0.322 / 0.321 / 0.320 | 0.326 / 0.324 / 0.323 |
 | Ripple at 200 uW (mV) | at most 20 | 8.1 | 5.4 | 11.2 |
-| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 61.0 | 64.9 | 49.5 |
+| Efficiency at 100 uW (%) | at least 55 at tt, 45 elsewhere; stretch 62 at tt | 61.0 | 64.8 | 49.6 |
 | Start-up from EN at 200 uW (us) | at most 8 | 3.00 | 3.08 | 3.00 |
 | No-load input current (uA) | at most 30 at tt | 17.8 | | |
-| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 22.4 | 21.2 | 21.8 |
-| Drive saving of the core alone, drive_core, all four cells drawn and extracted (%) | at least 28; stretch 38 | 16.5 | 13.9 | 16.7 |
+| Drive saving in TM_DRV (%) | at least 28; stretch 38 | 22.4 | 21.0 | 21.8 |
+| Drive saving of the core alone, drive_core, all four cells drawn and extracted (%) | at least 28; stretch 38 | 17.5 | 15.1 | 17.5 |
 | Bias start-up from a VDDD ramp (ns) | at most 2000 | 671 | 882 | 582 |
 | Bias loop phase margin, amplifier and pulse generator extracted (degrees) | at least 45 | 70.5 | 63.9 | 79.0 |
 | CDEC, lowest at 0.30 to 0.35 V, -40 to 105 C (nF) | at least 4.5 | 5.14 | 4.73 | 5.45 |
 | Capability at 0.32 V, full fire rate (mA) | at least 0.69 | 1.79 | 0.87 | 2.43 |
 | S3 shoot-through per fired cycle (fC) | at most 500 | 0.26 | 0.0001 | 41.0 |
 | S1 current with VDDD 0.24 V below VIN (uA) | at most 6 | 0.005 | 0.000002 | 1.02 |
-| X1 slot over exchange time, worse edge | at least 1.25 | 1.64 | 1.31 | 1.89 |
+| X1 slot over exchange time, worse edge | at least 1.25 | 1.64 | 1.30 | 1.89 |
 | Phase edge to end of slot 2 (ns) | at most 5 | 3.37 | 4.90 | 3.34 |
 | Slot overlap during start-up (ns) | at most 0.1 | 0 | 0 | 0 |
 | Comparator errors at 1 mV | 0 | 0 | 0 | 0 |
@@ -67,7 +67,7 @@ The figures below come from `make test` in a clean clone with an empty HOME on 2
 
 The drive saving is missed on the converter and on the drawn core, and both stand in signoff/pending with their reasons. The efficiency at 100 uW misses its 62% stretch at tt, because the logic's energy now comes from its routed netlist (92.6 fJ a clock, 64.1 fJ a PH edge, about 5 uW at tt), where the benches used to take 36 fJ a clock from the typical Liberty. With VIN equal to VDDD, which every locked corner has, the VMAX selector rests at its balance point and draws about 13 uA more at ff_hot than with unequal supplies (item vmax_selector_current).
 
-The drive, drive_core and core_edges decks and the capability deck run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches") and some runs stopped with "timestep too small". The startup deck carries a 1 Tohm shunt on every node for the same kind of stop (note on the timestep case). The efficiency figures count VIN and VDDD power and the logic's power, which the decks add because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, schematic, in the same run).
+The drive, drive_core, core_edges and gate_rails decks and the capability deck run at reltol=1e-4, because at 1e-3 the saving moved by up to two points at ss_cold (note "Power stage: drawn switches") and some runs stopped with "timestep too small". The startup deck carries a 1 Tohm shunt on every node for the same kind of stop (note on the timestep case). The efficiency figures count VIN and VDDD power and the logic's power, which the decks add because the logic draws nothing in d_cosim. The comparator draws 7.8 / 5.5 / 13.5 uA at tt / ss_cold / ff_hot with its tail cut after each decision (comparator bench, schematic, in the same run).
 
 ### Drawn driver
 
@@ -75,7 +75,7 @@ The configuration signoff/warvolt_drawn.toml runs the drawn and extracted driver
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_vddd_high | ss_cold_high_supply | ff_hot_vddd_low |
 |---|---|---|---|---|---|---|---|
-| Gate nets at their rails, lowest (%) | at least 95 | 99.996 | 99.985 | 99.994 | 99.999 | 99.999 | 99.989 |
+| Gate nets at their rails, lowest (%) | at least 95 | 99.996 | 99.985 | 99.995 | 99.999 | 99.997 | 99.989 |
 | h from its level where slot 2 ends (% of VDDD) | at most 10 | 0.07 | 0.33 | 0.09 | 0.25 | 0.42 | 0.08 |
 | h crossing mid-rail, into slot 2 (%) | | 54.0 | 64.6 | 42.7 | 62.9 | 64.5 | 42.9 |
 | Gate nets at their rails, 12 mismatch samples at tt (%) | at least 95 | 99.996 to 99.997 | | | | | |
@@ -85,7 +85,7 @@ The configuration signoff/warvolt_drawn.toml runs the drawn and extracted driver
 | Efficiency at 100 uW, converter (%) | at least 45 | | | | 56.2 | | |
 | Start-up from EN at 200 uW, converter (us) | at most 8 | | | | 3.04 | | |
 
-The figures come from `signoff run signoff/warvolt_drawn.toml` on 2026-12-23, which gave SIGNOFF PASS. As first drawn, the latch's set path (two 0.45 um PMOS in series) did not set h inside the 0.41 ns slot 2 of the falling edge against the drawn h_b wiring: P1 stayed low through phase 2 at ss_cold and at both ss crossings and on 2 of 12 mismatch samples at tt, and the converter at ss_cold_vddd_high gave 0.227 V at 100 uW and did not start. The set path is now 2 um (note "Drivers: the drawn h latch was not set inside the falling edge's slot 2").
+The figures come from the CI run above, where this configuration gave SIGNOFF PASS. As first drawn, the latch's set path (two 0.45 um PMOS in series) did not set h inside the 0.41 ns slot 2 of the falling edge against the drawn h_b wiring: P1 stayed low through phase 2 at ss_cold and at both ss crossings and on 2 of 12 mismatch samples at tt, and the converter at ss_cold_vddd_high gave 0.227 V at 100 uW and did not start. The set path is now 2 um (note "Drivers: the drawn h latch was not set inside the falling edge's slot 2").
 
 ### Model
 
@@ -104,13 +104,13 @@ The model against the transistors, with VIN at each corner's own value (model fr
 
 | Figure | tt, model / transistors | ss_cold | ff_hot |
 |---|---|---|---|
-| Efficiency at 20 uW (%) | 40.2 / 40.3 | 48.4 / 47.6 | 24.8 / 25.1 |
-| Efficiency at 100 uW (%) | 61.1 / 61.0 | 65.6 / 64.9 | 48.8 / 49.5 |
-| Efficiency at 200 uW (%) | 65.4 / 65.0 | 68.2 / 64.8 | 55.2 / 56.9 |
-| Drive energy, classic (pJ) | 3.68 / 3.74 | 2.84 / 2.89 | 4.94 / 4.90 |
-| Drive energy, exchange (pJ) | 2.83 / 2.90 | 2.23 / 2.28 | 3.87 / 3.83 |
+| Efficiency at 20 uW (%) | 40.2 / 40.2 | 48.4 / 47.6 | 24.8 / 25.1 |
+| Efficiency at 100 uW (%) | 61.1 / 61.0 | 65.6 / 64.8 | 48.8 / 49.6 |
+| Efficiency at 200 uW (%) | 65.4 / 64.9 | 68.2 / 64.8 | 55.2 / 57.0 |
+| Drive energy, classic (pJ) | 3.68 / 3.76 | 2.84 / 2.90 | 4.94 / 4.92 |
+| Drive energy, exchange (pJ) | 2.83 / 2.91 | 2.23 / 2.29 | 3.87 / 3.85 |
 
-The goal model_error_pp holds the model within 3 points of the transistors at 100 uW and tt, and the row model_efficiency_floor holds the model to the specification's 55% there. Away from that point the model stays within 1 point except at 200 uW, where it is 3.4 points high at ss_cold and 1.7 points low at ff_hot The cause of the difference at 200 uW has not been traced.
+The goal model_error_pp holds the model within 3 points of the transistors at 100 uW and tt, and the row model_efficiency_floor holds the model to the specification's 55% there. Away from that point the model stays within 1 point except at 200 uW, where it is 3.4 points high at ss_cold and 1.8 points low at ff_hot. The cause of the difference at 200 uW has not been traced.
 
 `make model-sweeps` runs the model bench at every corner with VIN at 1.08, 1.2 and 1.32 V and sweeps the load from 20 to 200 uW in the model; the results are recorded in doc/model_sweeps.md with their date and commit.
 
@@ -174,28 +174,31 @@ With the model's typical parameters, `signoff sim signoff/warvolt.toml logic --c
 
 ### Simulation time
 
-In the CI run above, `make test` took 1280 s of wall time on 8 cores and 8059 s of CPU (134 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time. The times of the transistor benches below are those of the CI run at 9e61735, whose circuits the present ones equal; the model, logic and flow benches were timed with signoff sim:
+In the CI run above, `make test` took 1675 s of wall time on 8 cores and 10037 s of CPU (167 CPU-minutes), within the 200 CPU-minute budget. Each ngspice run has one thread, so the wall time of a run is close to its CPU time. The times of the transistor benches below are from the same run, read off the times of each run's files; the model, logic and flow benches were timed with signoff sim:
 
 | Bench | Runs | Time of one run (s) |
 |---|---|---|
-| regulation | 9 (3 loads at 3 corners) | 197 to 646; 20 uW is the longest |
-| capability | 3 | 378 to 437 |
-| drive | 3 | 328 to 397 |
-| startup | 3 | 262 to 362 |
-| noload | 1 | 167 |
-| drive_core | 3 | 86 to 104 |
-| comp_offset | 12 mismatch samples | 76 to 90 each |
-| comparator | 3 | 65 to 66 |
-| bias_start | 3 | 52 to 72 |
-| pulse | 3 | 37 to 41 |
-| core_edges | 20 mismatch samples | 21 to 27 each |
-| guard_trip | 20 mismatch samples | 9 to 15 each |
+| regulation | 9 (3 loads at 3 corners) | 181 to 597; 20 uW is the longest |
+| capability | 3 | 328 to 391 |
+| drive | 3 | 332 to 397 |
+| startup | 3 | 243 to 343 |
+| noload | 1 | 141 |
+| drive_core | 3 | 83 to 94 |
+| comp_offset | 12 mismatch samples | 69 to 74 each |
+| comparator | 3 | 61 to 63 |
+| bias_start | 3 | 48 to 53 |
+| pulse | 3 | 34 to 35 |
+| core_edges | 20 mismatch samples | 20 to 23 each |
+| guard_trip | 20 mismatch samples | 9 to 13 each |
 | vmax_leakage, cdec_cv, bias_loop | 3 each | under 10 |
+| gate_rails (warvolt_drawn) | 6 corners and 12 mismatch samples | 43 to 55 |
+| regulation (warvolt_drawn) | 2 (100 and 200 uW at ss_cold_vddd_high) | 257 to 265 |
+| startup (warvolt_drawn) | 1 | 372 |
 | model | 1, at tt | about 80 |
 | flow | 1 | about 45 |
 | logic | 1 | about 8 |
 
-No run comes near the 15 CPU-minute limit. The guard detectors and the core edges have 20 mismatch samples each, and the comparator offset keeps its 12, because each of its samples takes over a minute and the mismatch rows together stay near 25 CPU-minutes.
+No run comes near the 15 CPU-minute limit. The guard detectors and the core edges have 20 mismatch samples each, and the comparator offset keeps its 12, because each of its samples takes over a minute; with the drawn core's 12 samples the mismatch rows together take about 35 CPU-minutes.
 
 ## Using it
 

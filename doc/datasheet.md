@@ -54,26 +54,26 @@ The figures below are judged at three corners of process, supply and temperature
 
 ## Electrical characteristics
 
-Unless noted, the figures come from .ci/run on a clean clone at commit 24bf2ba (signoff run). Source T is the whole converter on transistors, with the switches, the pulse generator and the loop amplifier simulated from their extracted layouts and the driver and the comparator from their schematics. The chip has the drawn driver, which the T benches do not simulate. With it the efficiency at ss_cold is lower than the T figure, and the TM_DRV saving that a tester reads is below the T row and close to the E row (62.8% at 100 uW at ss_cold, and a saving of 16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot, from signoff sim of the configuration warvolt_drawn's regulation and drive benches on 2026-12-23). E is the driver core (pulse generator, driver and switches) wholly drawn and extracted. X is a block bench with its extracted layouts, S a block bench on the schematic, and M the real-number model.
+Unless noted, the figures come from .ci/run on a clean clone at commit dcb4621 (signoff run). Source T is the whole converter on transistors, with the switches, the pulse generator and the loop amplifier simulated from their extracted layouts and the driver and the comparator from their schematics. The chip has the drawn driver, which the T benches do not simulate. With it the efficiency at ss_cold is lower than the T figure, and the TM_DRV saving that a tester reads is below the T row and close to the E row (62.8% at 100 uW at ss_cold against 64.8%, and a saving of 16.2 / 14.1 / 16.2% at tt / ss_cold / ff_hot, from signoff sim of the configuration warvolt_drawn's regulation and drive benches on 2026-12-23). E is the driver core (pulse generator, driver and switches) wholly drawn and extracted. X is a block bench with its extracted layouts, S a block bench on the schematic, and M the real-number model.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | VOUT mean | 20 / 100 / 200 uW | 0.295 to 0.345 V | 0.324 / 0.323 / 0.321 V | 0.322 / 0.321 / 0.320 V | 0.326 / 0.324 / 0.323 V | T |
 | Ripple, peak to peak | 200 uW | at most 20 mV | 8.1 mV | 5.4 mV | 11.2 mV | T |
-| Efficiency | 100 uW | at least 55% at tt, 45% elsewhere | 61.0% | 64.9% | 49.5% | T |
-| Efficiency | 20 / 200 uW | | 40.3 / 65.0% | 47.6 / 64.8% | 25.1 / 56.9% | T |
-| Packet period | 20 / 100 / 200 uW | | 1120 / 228 / 116 ns | 596 / 124 / 57 ns | 1440 / 303 / 157 ns | T |
+| Efficiency | 100 uW | at least 55% at tt, 45% elsewhere | 61.0% | 64.8% | 49.6% | T |
+| Efficiency | 20 / 200 uW | | 40.2 / 64.9% | 47.6 / 64.8% | 25.1 / 57.0% | T |
+| Packet period | 20 / 100 / 200 uW | | 1117 / 228 / 116 ns | 596 / 124 / 57 ns | 1437 / 303 / 157 ns | T |
 | Start-up, EN to VOUT within 25 mV | 200 uW | at most 8 us | 3.00 us | 3.08 us | 3.00 us | T |
 | No-load input current | VIN plus VDDD | at most 30 uA at tt | 17.8 uA | | | T |
 | Capability at 0.32 V | a cycle every second clock | at least 0.69 mA | 1.79 mA | 0.87 mA | 2.43 mA | T |
-| Drive energy, classic / exchange | TM_DRV, VIN at 0 V, per phase cycle | | 3.74 / 2.90 pJ | 2.89 / 2.28 pJ | 4.90 / 3.83 pJ | T |
-| Drive saving | TM_DRV | at least 28% | 22.4% | 21.2% | 21.8% | T |
-| Drive saving, core alone | TM_DRV | at least 28% | 16.5% | 13.9% | 16.7% | E |
+| Drive energy, classic / exchange | TM_DRV, VIN at 0 V, per phase cycle | | 3.76 / 2.91 pJ | 2.90 / 2.29 pJ | 4.92 / 3.85 pJ | T |
+| Drive saving | TM_DRV | at least 28% | 22.4% | 21.0% | 21.8% | T |
+| Drive saving, core alone | TM_DRV | at least 28% | 17.5% | 15.1% | 17.5% | E |
 | S3 shoot-through | per fired cycle | at most 500 fC | 0.26 fC | 0.0001 fC | 41 fC | T |
 | S1 current, VDDD 0.24 V below VIN | phase-2 idle | at most 6 uA | 0.005 uA | 0.000002 uA | 1.02 uA | S |
 | Slot-bias start-up | VDDD ramp to within 10% | at most 2000 ns | 671 ns | 882 ns | 582 ns | T |
 | Slot-bias loop phase margin | loop broken at the amplifier | at least 45 degrees | 70.5 | 63.9 | 79.0 | X |
-| X1 slot over exchange time | worse edge | at least 1.25 | 1.64 | 1.31 | 1.89 | T |
+| X1 slot over exchange time | worse edge | at least 1.25 | 1.64 | 1.30 | 1.89 | T |
 | Phase edge to end of slot 2 | slower edge | at most 5 ns | 3.37 ns | 4.90 ns | 3.34 ns | X |
 | Slot overlap | start-up from EN | at most 0.1 ns | 0 | 0 | 0 | T |
 | CDEC, lowest | 0.30 to 0.35 V, -40 and 105 C | at least 4.5 nF | 5.14 nF | 4.73 nF | 5.45 nF | S |
@@ -92,11 +92,11 @@ Unless noted, the figures come from .ci/run on a clean clone at commit 24bf2ba (
 
 The drive saving misses the specification's 28% on the converter and on the drawn core. The gate nets give back about 40% of their energy with two exchange slots an edge, because N2C is driven classically on both edges, and the pulse generator, the logic and the drawn driver's wiring add to both modes. The efficiency meets its limits at every corner and misses the 62% stretch at tt.
 
-The drawn driver is also judged at the crossings of supply and temperature, in the driver core and in the converter (configuration warvolt_drawn, signoff run on 2026-12-23, SIGNOFF PASS). Its gate nets end every phase within 0.02% of their rails at tt, ss_cold, ff_hot and the crossings ss_cold_vddd_high, ss_cold_high_supply and ff_hot_vddd_low, and on 12 mismatch samples at tt; the latch that releases P1's pull-up settles within 0.6% of VDDD before slot 2 ends. With the drawn driver at ss_cold_vddd_high (VIN 1.08 V, VDDD 1.32 V, slow, -40 C) the converter gives a VOUT mean of 0.321 / 0.319 V at 100 / 200 uW, 56.2% efficiency at 100 uW and a start-up of 3.04 us at 200 uW.
+The drawn driver is also judged at the crossings of supply and temperature, in the driver core and in the converter (configuration warvolt_drawn, in the CI run above, SIGNOFF PASS). Its gate nets end every phase within 0.02% of their rails at tt, ss_cold, ff_hot and the crossings ss_cold_vddd_high, ss_cold_high_supply and ff_hot_vddd_low, and on 12 mismatch samples at tt; the latch that releases P1's pull-up settles within 0.6% of VDDD before slot 2 ends. With the drawn driver at ss_cold_vddd_high (VIN 1.08 V, VDDD 1.32 V, slow, -40 C) the converter gives a VOUT mean of 0.321 / 0.319 V at 100 / 200 uW, 56.2% efficiency at 100 uW and a start-up of 3.04 us at 200 uW.
 
 The comparator noise comes from bench comp_noise (signoff sim, not run in CI, since no row reads it). ngspice has no periodic noise analysis, so the bench holds the latch at the start of an evaluation, takes the input-referred density of the pair at that point, and integrates it up to 1/(2 t_int), with t_int the integration time from a transient (0.86 ns at tt). The figure is an estimate. It is larger than the 1 mV overdrive of the error row, whose transient runs are noiseless, so decisions that close to the threshold are not guaranteed in silicon.
 
-The model agrees with the transistors within 1 point of efficiency at 20 and 100 uW at all three corners, and at 200 uW within 0.4 points at tt, 3.4 points (high) at ss_cold and 1.7 points (low) at ff_hot (make model-sweeps at 76b22fe, recorded in doc/model_sweeps.md, against the CI run above). Its TM_DRV energy per phase cycle is within 2.5% of the transistors' at each corner.
+The model agrees with the transistors within 1 point of efficiency at 20 and 100 uW at all three corners, and at 200 uW within 0.5 points at tt, 3.4 points (high) at ss_cold and 1.8 points (low) at ff_hot (make model-sweeps at 76b22fe, recorded in doc/model_sweeps.md, against the CI run above). Its TM_DRV energy per phase cycle is within 3% of the transistors' at each corner.
 
 
 ## Curves
