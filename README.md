@@ -85,7 +85,7 @@ The configuration signoff/warvolt_drawn.toml runs the drawn and extracted driver
 | Efficiency at 100 uW, converter (%) | at least 45 | | | | 56.2 | | |
 | Start-up from EN at 200 uW, converter (us) | at most 8 | | | | 3.04 | | |
 
-The figures come from the CI run above, where this configuration gave SIGNOFF PASS. As first drawn, the latch's set path (two 0.45 um PMOS in series) did not set h inside the 0.41 ns slot 2 of the falling edge against the drawn h_b wiring: P1 stayed low through phase 2 at ss_cold and at both ss crossings and on 2 of 12 mismatch samples at tt, and the converter at ss_cold_vddd_high gave 0.227 V at 100 uW and did not start. The set path is now 2 um (note "Drivers: the drawn h latch was not set inside the falling edge's slot 2").
+The figures come from the CI run above, where this configuration gave SIGNOFF PASS. The latch's set path, two 2 um PMOS in series, is sized for the short slot 2 of the falling edge against the drawn h_b wiring (note "Drivers: the drawn h latch was not set inside the falling edge's slot 2").
 
 ### Model
 
