@@ -227,7 +227,7 @@ Other targets run outside CI:
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, which judges every figure against the locked limits: signoff/warvolt.limits.toml for the converter and signoff/warvolt_core.limits.toml for the driver core (pulse generator, drivers and switches), whose one row is the drive saving on the core alone. The third configuration, signoff/warvolt_drawn.toml, holds the drawn driver to the project's own limits (Drawn driver, above). It also runs the layout checks of the drawn cells (DRC, LVS, extraction) and the planted faults in tests/faults/: a P1 pull-up on VDDD, caught by the S1 leakage row, S2 drawn with its well on VMAX, caught by LVS, a fire condition in the logic that forgets phase 2, caught by the logic bench, and C1's bottom-plate parasitic typed ten times too large, which the model reads and the row model_efficiency_floor catches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
+The project needs the `signoff` command of this machine, which judges every figure against the locked limits: signoff/warvolt.limits.toml for the converter and signoff/warvolt_core.limits.toml for the driver core (pulse generator, drivers and switches), whose one row is the drive saving on the core alone. It also runs the layout checks of the drawn cells (DRC, LVS, extraction) and the planted faults in tests/faults/: a P1 pull-up on VDDD, caught by the S1 leakage row, S2 drawn with its well on VMAX, caught by LVS, a fire condition in the logic that forgets phase 2, caught by the logic bench, and C1's bottom-plate parasitic typed ten times too large, which the model reads and the row model_efficiency_floor catches. The third configuration, signoff/warvolt_drawn.toml, holds the drawn driver to the project's own limits (Drawn driver, above); it runs no layout check or fault of its own. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its figure and reason.
 
 ## Files
 
